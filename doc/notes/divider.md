@@ -38,3 +38,23 @@ At ss_cold with the supply already up, the operating point fails because TSPC no
 
 - divider_speed at ss_cold from 300 mV, after three attempts (first cut, two self-biased pairs, replica-biased gain stage). The whole chain still divides by exactly 8 at ss_cold in the tune bench, where the buffer gives 650 mV or more. A replica-biased gain stage gives the speed, but the offset pair after it needs a new bias loop (or no loop) to keep 60 deg of phase margin.
 - Input load on buf_out and the rest state with mismatch are not measured yet.
+
+## Layout
+
+The divider is drawn by `layout/divider.tcl`, which places the kit's Magic generators and wires them with painted boxes. `make layout` runs it in `build/layout` and then `tools/gds_layers.py`, which adds the EXTBlock and nSD layers that Magic leaves off rhigh. `signoff run signoff/divider.toml` checks DRC, LVS and extraction and simulates the deadtank row on the extracted netlist. You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py -rd cell=divider`.
+
+![divider layout](../layout/divider.png)
+
+Every transistor sits in one strip, in signal order from the input stage on the left to the div8 driver on the right. NMOS are placed below four Metal2 tracks and PMOS above them, on a 0.51 um stripe grid shared by both rows, so a gate or drain of one net in both rows is one straight wire. Gates reach the tracks on Metal1 and drains on Metal3. The vss and vddd rails carry a continuous substrate tie and n-well tie. The input coupling capacitor sits beside the input stage, with buf_out on its TopMetal1 plate. The second coupling capacitor and the rhigh resistors lie below the strip, each resistor in its own guard ring. The 108 um bias resistor is drawn as six 18 um segments in series, which LVS merges; their five extra pairs of contact heads add about 1.6 kOhm to its 294 kOhm.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 45.9 x 30.1 um | `signoff run signoff/divider.toml` (divider.area_um2 1381.7) |
+| Wiring capacitance | 93.5 fF | same run (divider.wiring_fF) |
+| Load on buf_out at 2.75 GHz, tt | 21.8 fF extracted, 21.8 fF schematic | AC current into buf_out at 0.45 V, en high |
+
+## Dead tank on the extracted netlist
+
+On the extracted netlist, deadtank gives 77 div8 edges at tt and 11 at ss_cold (0 at the other three corners), against 0 everywhere on the schematic. With the clock stopped low, first_q is driven by neither MP13 nor MN13. The supply ramp leaves it at 0.62 V through the wiring capacitance to vddd, first_out and the clock, and leakage moves it by well under a millivolt in 300 ns. first_out then rests at 0.6 V, so the second stage's clocked devices are all half on and its three inverting nodes ring at about 300 MHz. On the schematic the device capacitance alone happened to pull first_q to a rail. The flaw is in the circuit, not the drawing: any stage whose q floats near mid-supply with its clock stopped does the same.
+
+A weak keeper on each stage's q (an inverter of w 0.15 um and l 1 um from the stage's out back to q) was tried on the extracted netlist at tt. first_q then falls to 0 V within 5 ns of the ramp, first_out rests at vddd and div8 gives no edge. The keeper is not in `cells/divider.spice` yet; divider_speed and the other corners have to be run with it first.
