@@ -26,9 +26,13 @@ build/layout/%.gds: layout/%.tcl tools/gds_layers.py
 	@test -s $@ || { echo "$<: Magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_layers.py $@ || { rm -f $@; exit 1; }
 
-# Measurement tests, counter lint and the d_cosim smoke run
-test: model
+# Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
+test: model layout
 	python3 tests/run_tests.py
+	@for gds in $(LAYOUTS); do \
+		echo "python3 tools/layout_rules.py $$gds"; \
+		python3 tools/layout_rules.py $$gds || exit 1; \
+	done
 	$(MAKE) -C rtl lint
 	ngspice -b tests/cases/cosim_smoke.sp
 
