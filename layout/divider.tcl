@@ -1,12 +1,12 @@
 # dubhe-tank clock divider layout
 
-# Every figure is in um. Magic runs this from build/layout, where it writes divider.gds.
-# NMOS sit below a channel of four Metal2 tracks and PMOS above it. Gates reach the
-# tracks on Metal1, drains on Metal3, and sources run on Metal1 to the rails.
+# Start from an empty top cell, because load would read the last run's divider.mag
 drc off
 if {[file exists divider.mag]} {file delete divider.mag}
 load divider
 
+# Set the stripe grid and the heights, in um. NMOS sit below four Metal2 tracks and
+# PMOS above them. Gates reach the tracks on Metal1 and drains on Metal3.
 set pitch 0.51
 set ntop 2.9
 set track0 [expr {$ntop + 0.63}]
@@ -15,7 +15,7 @@ set left [expr {-2 * $pitch - 0.5}]
 set right [expr {67 * $pitch + 0.5}]
 set mosopts {l 0.13 guard 0 viasrc 0 viadrn 0 viagate 0}
 
-# drawing helpers
+# Define the drawing helpers
 proc um {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -32,7 +32,7 @@ proc via {x y vias} {
     foreach layer $vias {rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
 }
 
-# Metal pad of at least the minimum area of Metal2 to Metal5 around a via.
+# Paint a pad of at least the minimum area of Metal2 to Metal5 around a via.
 proc pad {layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.26}] [expr {$x + 0.15}] [expr {$y + 0.26}]
 }
@@ -151,7 +151,7 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-# rails with their substrate and well ties
+# Draw the rails with their substrate and well ties
 rect m1 $left 0 $right 0.5
 rect psubdiff [expr {$left + 0.1}] 0.1 [expr {$right - 0.1}] 0.4
 rect psc [expr {$left + 0.17}] 0.17 [expr {$right - 0.17}] 0.33
@@ -160,7 +160,7 @@ rect m1 $left [expr {$pbot + 2.4}] $right [expr {$pbot + 2.9}]
 rect nsubdiff [expr {$left + 0.3}] [expr {$pbot + 2.5}] [expr {$right - 0.3}] [expr {$pbot + 2.8}]
 rect nsc [expr {$left + 0.37}] [expr {$pbot + 2.57}] [expr {$right - 0.37}] [expr {$pbot + 2.73}]
 
-# input stage, boost, offset stage and the two gain inverters
+# Place the input stage, boost, offset stage and the two gain inverters
 mos n input_mn 0 2 {vss amplified vss} {input}
 mos p input_mp 0 2 {vddd amplified vddd amplified vddd} {input}
 mos n boost_mn 5 2 {vss boosted} {amplified}
@@ -172,7 +172,7 @@ mos p restore_mp 12 2 {vddd restored vddd} {shifted}
 mos n sharpen_mn 15 2 {vss sharpened} {restored}
 mos p sharpen_mp 15 2 {vddd sharpened vddd} {restored}
 
-# enable gate and clock buffers
+# Place the enable gate and clock buffers
 mos n MN4_MN5 18 2 {squared - vss} {sharpened en}
 mos p MP4 18 2 {squared vddd} {sharpened}
 mos p MP5 20 1 {vddd squared} {en}
@@ -203,11 +203,11 @@ tspc first 35 clock first_out 2 1 1 1.5 2
 tspc second 45 first_out second_out 1 0.5 0.5 1 1
 tspc third 55 second_out third_out 1 0.5 0.5 1 1
 
-# div8 driver
+# Place the div8 driver
 mos n MN36 65 2 {vss div8} {third_out}
 mos p MP36 65 2 {vddd div8 vddd} {third_out}
 
-# channel tracks
+# Route the channel tracks
 route input 0 [list [slot -2]]
 route coupled 0 [list [slot 8]]
 route restored 0
@@ -243,14 +243,14 @@ proc resistor {name x length} {
     return [list [expr {$y + $length / 2.0 + 0.24}] [expr {$y - $length / 2.0 - 0.24}]]
 }
 
-# input coupling capacitor beside the input stage, bottom plate to the input track
+# Place the input coupling capacitor beside the input stage, bottom plate to the input track
 device cap_cmim XCC -6.62 4.6 w 8 l 8
 set y [track 0]
 rect m5 -2.12 [expr {$y - 0.3}] [expr {[slot -2] + 0.16}] [expr {$y + 0.3}]
 via [slot -2] $y {via2 via3 via4}
 pad m4 [slot -2] $y
 
-# input stage feedback resistor, input above and amplified below
+# Join the input stage feedback resistor, input above and amplified below
 set x [slot -2]
 lassign [resistor input_rf $x 18] top bottom
 via $x $top via2
@@ -260,7 +260,7 @@ hline m2 $bottom $x [expr {[slot 1] + 0.15}]
 via [slot 1] $bottom via2
 vline m3 [slot 1] [expr {$bottom - 0.15}] [expr {$ntop - 0.3}]
 
-# second coupling capacitor, top plate up through TopMetal1 to the boost drains
+# Place the second coupling capacitor, top plate through TopMetal1 to the boost drains
 device cap_cmim XCC2 4.6 -4.9 w 6 l 6
 set x [slot 6]
 vline m3 $x [track 3] -0.84
@@ -269,14 +269,14 @@ pad m4 $x -0.69
 rect via5 [expr {$x - 0.31}] -1.0 [expr {$x + 0.31}] -0.38
 rect m6 [expr {$x - 0.82}] -2.3 [expr {$x + 0.82}] -0.06
 
-# bottom plate to the offset stage gate
+# Join its bottom plate to the offset stage gate
 set x [slot 8]
 via $x [track 0] via2
 vline m3 $x [expr {[track 0] + 0.15}] -1.75
 via $x -1.6 {via3 via4}
 pad m4 $x -1.6
 
-# offset stage feedback resistor, coupled above and shifted below
+# Join the offset stage feedback resistor, coupled above and shifted below
 set x 9.56
 lassign [resistor offset_rf $x 9] top bottom
 rect m5 8.0 -1.8 [expr {$x + 0.3}] -1.3
@@ -310,7 +310,7 @@ via $x $rail {via1 via2 via3}
 pad m2 $x $rail
 pad m3 $x $rail
 
-# ports
+# Label the ports
 rect m6 -7.62 3.6 -5.62 5.6
 pin buf_out m6 -6.62 4.6 1
 pin en m2 [slot 20] [track 0] 2
@@ -319,6 +319,7 @@ pin div8 m2 [slot 66.5] [track 1] 4
 pin vddd m1 [expr {$left + 0.5}] [expr {$pbot + 2.45}] 5
 pin vss m1 [expr {$left + 0.5}] 0.45 6
 
+# Write the cell views and the GDS
 select top cell
 save divider
 writeall force
