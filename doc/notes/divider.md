@@ -57,4 +57,14 @@ Every transistor sits in one strip, in signal order from the input stage on the 
 
 On the extracted netlist, deadtank gives 77 div8 edges at tt and 11 at ss_cold (0 at the other three corners), against 0 everywhere on the schematic. With the clock stopped low, first_q is driven by neither MP13 nor MN13. The supply ramp leaves it at 0.62 V through the wiring capacitance to vddd, first_out and the clock, and leakage moves it by well under a millivolt in 300 ns. first_out then rests at 0.6 V, so the second stage's clocked devices are all half on and its three inverting nodes ring at about 300 MHz. On the schematic the device capacitance alone happened to pull first_q to a rail. The flaw is in the circuit, not the drawing: any stage whose q floats near mid-supply with its clock stopped does the same.
 
-A weak keeper on each stage's q (an inverter of w 0.15 um and l 1 um from the stage's out back to q) was tried on the extracted netlist at tt. first_q then falls to 0 V within 5 ns of the ramp, first_out rests at vddd and div8 gives no edge. The keeper is not in `cells/divider.spice` yet; divider_speed and the other corners have to be run with it first.
+A weak keeper on each stage's q (an inverter of w 0.15 um and l 1 um from the stage's out back to q) was tried by adding it to the extracted netlist and running the deadtank and divider_speed decks on it at each corner. At tt first_q falls to 0 V within 5 ns of the ramp and first_out rests at vddd.
+
+| Corner | div8_edges | div_ratio_3g3 |
+|---|---|---|
+| tt | 0 | 7.9994 |
+| ss_cold | 1 (one stage flips at 84.5 ns) | no value, as on the schematic |
+| ss_hot | 0 | 8.0004 |
+| ss_hot_bcs | 0 | 8.0071 |
+| ff_hot_wcs | 0 | 7.9993 |
+
+The keeper is not in `cells/divider.spice`. A stronger one would settle sooner at ss_cold, but it also slows the first stage, which already moves the ratio at ss_hot_bcs from 8.0001 to 8.0071.
