@@ -2,7 +2,6 @@ buffer_swing: follower swing into the divider input
 
 * gate node, 1.2 V peak to peak at 2.75 GHz from the tank's side
 Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
 Vgate drive 0 sin(0.85 0.6 2.75g)
 Rgate drive ind_gate 20
 
@@ -12,12 +11,11 @@ XMBD nbuf nbuf 0 0 sg13_lv_nmos w=5u l=0.5u
 XRBL nbuf vbuf 0 rppd w=1u l=8u
 XCBL vbuf 0 cap_cmim w=14u l=14u
 
-* buffer, its wire and the divider's first stages
+* buffer, its wire and the divider's input
+* 30 fF stands for the divider's 8u x 8u coupling capacitor in series with its input stage.
 Xdut ind_gate vbuf buf_out vdd 0 buffer
 Cwire buf_out 0 15f
-XCC buf_out input cap_cmim w=8u l=8u
-Xinput input amplified input vddd 0 divider_input_stage
-Xboost amplified boosted vddd 0 divider_inverter
+Cinput buf_out 0 30f
 
 .option method=gear reltol=1e-4
 .control
