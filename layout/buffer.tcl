@@ -14,11 +14,16 @@ set mft_nf 16
 
 # The bias resistor is drawn as this many equal segments in series, so that it fits beside
 # the follower with both ends at the top. LVS merges them back into the schematic's one.
-set rb_segments 8
+set rb_segments 6
 
 # wiring sizes in um
 set strap 0.4
 set rail 0.5
+
+# The segments are separate cells on a 1.25 um pitch. tools/gds_layers.py draws EXTBlock
+# over each one's salicide block, 0.2 um beyond the poly, and EXTBlock needs 0.31 um of
+# space (EXTB.b). The generator's own nx array is closer and fails.
+set res_pitch 1.25
 
 # paint one layer over a box in um
 proc paint_box {layer x1 y1 x2 y2} {
@@ -63,6 +68,8 @@ if {$rb_segments % 2 != 0} {
     error "rb_segments must be even, so that both resistor ends come out at the top"
 }
 
+# start from an empty cell, since load would read a buffer.mag left in the folder
+if {[file exists buffer.mag]} {file delete buffer.mag}
 load buffer
 units microns
 snap internal
@@ -101,8 +108,10 @@ set follower_gate_y [expr {$follower_y + $mf_finger + 0.32}]
 set segment_l [expr {double($rb_l) / $rb_segments}]
 set res_x [expr {$follower_right + 0.8}]
 set res_y [expr {$vdd_y + $rail + 0.3}]
-place rhigh xrb $res_x $res_y w $rb_w l $segment_l nx $rb_segments bar 0 guard 0 vias 0
-set res_pitch [expr {$rb_w + 0.48}]
+for {set i 0} {$i < $rb_segments} {incr i} {
+    set x [expr {$res_x + $i * $res_pitch}]
+    place rhigh xrb$i $x $res_y w $rb_w l $segment_l bar 0 guard 0 vias 0
+}
 set pad_top [expr {$res_y + $segment_l + 0.52}]
 set pad_bottom [expr {$res_y + 0.04}]
 proc segment_x {index} {
