@@ -3,17 +3,36 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model test main signoff clean
+.PHONY: all model layout test main signoff clean
 
-all: model
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+all: model layout
 
 # Counter model for d_cosim
 model:
 	$(MAKE) -C rtl all
 
-# Measurement tests, counter lint and the d_cosim smoke run
-test: model
+# Drawn blocks: Magic runs each layout script in build/layout, then the resistor layers are added
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl tools/gds_layers.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 < /dev/null \
+		|| { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "$<: Magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+	$(PYTHON_EXE) tools/gds_layers.py $@ || { rm -f $@; exit 1; }
+
+# Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
+test: model layout
 	python3 tests/run_tests.py
+	@for gds in $(LAYOUTS); do \
+		echo "python3 tools/layout_rules.py $$gds"; \
+		python3 tools/layout_rules.py $$gds || exit 1; \
+	done
 	$(MAKE) -C rtl lint
 	ngspice -b tests/cases/cosim_smoke.sp
 
@@ -22,7 +41,7 @@ main: model
 	signoff sim signoff/dubhe_tank.toml system --corner tt --samples 0
 
 # Every configuration, whole, as CI runs it
-signoff: model
+signoff: model layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
