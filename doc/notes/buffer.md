@@ -4,12 +4,7 @@ The buffer is an NMOS source follower (XMF) on ind_gate, with a 16-finger NMOS t
 
 ## Layout
 
-`layout/buffer.tcl` draws the block from the kit's Magic generators and wires it with painted boxes and via stacks. Every device size is a variable at the top of the script. You run it in `build/layout`:
-
-```
-magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/buffer.tcl
-python3 ../../tools/gds_layers.py buffer.gds
-```
+`layout/buffer.tcl` draws the block from the kit's Magic generators and wires it with painted boxes and via stacks. Every device size is a variable at the top of the script. `make layout` runs it in `build/layout`, where it writes `buffer.gds`, and then adds the resistor layers with `tools/gds_layers.py`. The picture `doc/layout/buffer.png` comes from `tools/plot_layout.py`.
 
 XCC sits at the left with its top plate (TopMetal1) on ind_gate, and the ind_gate label is on the plate itself, so the node has no wire of its own. The generator makes Metal5 the bottom plate. Magic extracts 1.95 fF from the top plate to the substrate and 3.32 fF from the bottom plate, for a lone 14 um by 14 um cap_cmim, so the schematic's order (ind_gate first) is kept. The bottom plate reaches the follower's gate strap through a Metal5 tab and one via stack.
 
