@@ -4,8 +4,8 @@
 * blocks
 Xbias iref en vgate vtail vbuf vdd vss bias
 Xcore ind_gate vgate vtail vdd vss osc_core
-Xvaractor ind_tune vtune vss varactor
-Xbank ind_tune band0 band1 vdd vss band_bank
+Xvaractor ind_tune vtune vgate vss varactor
+Xbank ind_gate ind_tune band0 band1 vdd vss band_bank
 Xbuffer ind_gate vbuf buf_out vdd vss buffer
 Xdivider buf_out en clk_out div8 vddd vss divider
 
