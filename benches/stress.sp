@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 * Save every node of the device table in tools/stress.py, and no other.
 set nodes = ( ind_gate xdut.xcore.drain xdut.xcore.source xdut.vtail xdut.xbuffer.bg
-+ xdut.buf_out xdut.vbuf xdut.xbank.drain0 xdut.xbank.drain1 band0 band1
++ xdut.buf_out xdut.vbuf xdut.xbank.drain0 xdut.xbank.drain1 xdut.xbank.gdrain0 xdut.xbank.gdrain1 band0 band1
 + xdut.xvaractor.gates vdd )
 save $nodes
 

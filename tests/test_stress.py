@@ -30,6 +30,8 @@ NODES = {
     "xdut.vbuf": (0.55, 0.0),
     "xdut.xbank.drain0": (1.33, 0.41),
     "xdut.xbank.drain1": (1.2, 0.3),
+    "xdut.xbank.gdrain0": (0.5, 0.6),
+    "xdut.xbank.gdrain1": (0.55, -0.4),
     "band0": (0.0, 0.0),
     "band1": (0.0, 0.0),
     "xdut.xvaractor.gates": (0.1, -1.2),
@@ -44,6 +46,8 @@ EXPECTED = {
     ("follower_tail", "vds"): 1.15,
     ("switch0", "vgs"): 0.0, ("switch0", "vgd"): 1.74, ("switch0", "vds"): 1.74,
     ("switch1", "vgs"): 0.0, ("switch1", "vgd"): 1.5, ("switch1", "vds"): 1.5,
+    ("gate_switch0", "vgs"): 0.0, ("gate_switch0", "vgd"): 1.1, ("gate_switch0", "vds"): 1.1,
+    ("gate_switch1", "vgs"): 0.0, ("gate_switch1", "vgd"): 0.95, ("gate_switch1", "vds"): 0.95,
     ("varactor", "vgs"): 1.3, ("varactor", "vgd"): 1.3, ("varactor", "vds"): 0.0,
 }
 

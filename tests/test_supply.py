@@ -52,9 +52,9 @@ class CurrentTests(unittest.TestCase):
 
 class PushTests(unittest.TestCase):
 
-    def push_run(self, low_hz, high_hz):
+    def push_run(self, corner_hz, moved_hz):
         t = time_grid(stop=60e-9)
-        return {"time": t, "low": running(t, low_hz), "high": running(t, high_hz)}
+        return {"time": t, "corner": running(t, corner_hz), "moved": running(t, moved_hz)}
 
     def test_known_pushing(self):
         # 1.5 MHz over 50 mV is 30 MHz/V
@@ -69,7 +69,7 @@ class PushTests(unittest.TestCase):
 
     def test_dead_side_fails(self):
         data = self.push_run(F_LOW, F_LOW)
-        data["high"] = np.full_like(data["time"], 0.6)
+        data["moved"] = np.full_like(data["time"], 0.6)
         with self.assertRaises(measure.MeasureError):
             supply.pushing_mhz_per_v(data)
 

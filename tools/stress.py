@@ -26,6 +26,8 @@ DEVICES = (
     ("follower_tail", "xdut.buf_out",      "xdut.vbuf",            GROUND),
     ("switch0",       "xdut.xbank.drain0", "band0",                GROUND),
     ("switch1",       "xdut.xbank.drain1", "band1",                GROUND),
+    ("gate_switch0",  "xdut.xbank.gdrain0", "band0",               GROUND),
+    ("gate_switch1",  "xdut.xbank.gdrain1", "band1",               GROUND),
     ("varactor",      GROUND,              "xdut.xvaractor.gates", GROUND),
 )
 QUANTITIES = ("vgs", "vgd", "vds")

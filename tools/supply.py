@@ -29,13 +29,13 @@ def settled_current_ma(data):
 
 
 def pushing_mhz_per_v(data, step_v=PUSH_STEP_V):
-    """Size of the frequency change per volt of vdd, from the low and high supply runs."""
+    """Size of the frequency change per volt of vdd, from the corner's supply and one 50 mV from it."""
     t = measure.scale(data)
-    low = measure.measure_oscillation(t, measure.column(data, "low"), T_ENABLE)
-    high = measure.measure_oscillation(t, measure.column(data, "high"), T_ENABLE)
-    progress(f"{low.frequency_hz / 1e6:.3f} MHz at the corner's vdd, "
-             f"{high.frequency_hz / 1e6:.3f} MHz at {step_v * 1e3:.0f} mV above it")
-    return abs(high.frequency_hz - low.frequency_hz) / step_v / 1e6
+    corner = measure.measure_oscillation(t, measure.column(data, "corner"), T_ENABLE)
+    moved = measure.measure_oscillation(t, measure.column(data, "moved"), T_ENABLE)
+    progress(f"{corner.frequency_hz / 1e6:.3f} MHz at the corner's vdd, "
+             f"{moved.frequency_hz / 1e6:.3f} MHz at {step_v * 1e3:.0f} mV from it")
+    return abs(moved.frequency_hz - corner.frequency_hz) / step_v / 1e6
 
 
 def main(argv=None):
