@@ -42,8 +42,18 @@ class ConvertTests(unittest.TestCase):
         with self.assertRaises(rf_extract.NetlistError):
             self.converted(text)
 
-    def test_rfmode_twice_fails(self):
+    def test_rfmode_from_signoff_kept(self):
         text, _ = self.converted()
+        again, count = self.converted(text)
+        self.assertEqual(count, 2)
+        self.assertEqual(again.count("rfmode=1"), 2)
+        self.assertNotIn("rfmode=1 rfmode=1", again)
+
+    def test_other_rfmode_fails(self):
+        text = CASE.read_text().replace("w=5u l=0.5u pre_layout=0", "w=5u l=0.5u pre_layout=0 rfmode=0")
+        with self.assertRaises(rf_extract.NetlistError):
+            self.converted(text)
+        text = CASE.read_text().replace("w=5u l=0.5u pre_layout=0", "w=5u l=0.5u pre_layout=0 rfmode=1 rfmode=0")
         with self.assertRaises(rf_extract.NetlistError):
             self.converted(text)
 

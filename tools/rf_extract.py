@@ -43,15 +43,19 @@ def convert(text, source_name):
         raise NetlistError(f"{source_name} has no .ends")
 
     # Put every LV MOS in the kit's RF mode; Magic already writes pre_layout=0
+    # signoff extract carries rfmode=1 over from a schematic in RF mode, so such a device
+    # is kept as it is. Any other rfmode is refused.
     converted = 0
     out = [f"* RF-mode copy of {source_name}, written by tools/rf_extract.py"]
     for line in lines:
         if line[:1].upper() == "X" and model_of(line) in MOS_MODELS:
-            if re.search(r"\brfmode\s*=", line):
-                raise NetlistError(f"{source_name}: device already sets rfmode: {line.split()[0]}")
             if not re.search(r"\bpre_layout\s*=\s*0\b", line):
                 raise NetlistError(f"{source_name}: device lacks pre_layout=0: {line.split()[0]}")
-            line += " rfmode=1"
+            mode = re.findall(r"\brfmode\s*=\s*(\S+)", line)
+            if mode and mode != ["1"]:
+                raise NetlistError(f"{source_name}: device sets rfmode={','.join(mode)}: {line.split()[0]}")
+            if not mode:
+                line += " rfmode=1"
             converted += 1
         out.append(line)
     if converted == 0:
