@@ -27,13 +27,15 @@ build/layout/%.gds: layout/%.tcl tools/gds_layers.py
 	$(PYTHON_EXE) tools/gds_layers.py $@ || { rm -f $@; exit 1; }
 
 # Tank blocks: Magic's extraction with every MOS put in the kit's RF mode, which signoff then simulates
+# Each tank configuration names the RF netlist in its [vars] entry rf_netlist. signoff extract refuses
+# to run while that file is missing, so the rule empties the entry and extraction takes Magic's own.
 RF_BLOCKS := $(filter osc_core varactor band_bank,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 RF_NETLISTS := $(patsubst %,build/extracted/%.rf.spice,$(RF_BLOCKS))
 
 extract: $(RF_NETLISTS)
 
 build/extracted/%.rf.spice: build/layout/%.gds cells/%.spice signoff/%.toml tools/rf_extract.py
-	signoff extract signoff/$*.toml $*
+	signoff extract -D rf_netlist= signoff/$*.toml $*
 	python3 tools/rf_extract.py build/extracted/$*.spice $@
 
 # Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
