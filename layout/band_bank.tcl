@@ -12,6 +12,11 @@ set bottom_r_segments 5
 set rh_w 0.5
 set cbk_side 10
 
+# Share of each source and drain stripe that carries contacts and Metal1, in percent.
+# Most of an off unit's drain wiring is the sidewall between these Metal1 stripes, and
+# 50 halves it at the cost of more source and drain resistance than the models show.
+set contact_cover 50
+
 # One line per unit: capacitor, its side, switch, fingers, rows of fingers, drain
 # resistor, gate net, and the side of the unit that the resistor is placed on.
 set units {
@@ -91,26 +96,32 @@ proc band_track {net} {
 # the substrate tie rail above the row, drains join a Metal2 strap with via stacks to
 # Metal5, and the gate strip reaches the band track through a Metal3 riser.
 proc switch_row {name x y fingers gate} {
-    global pitch finger_w switch_l
-    device sg13_lv_nmos $name $x $y w $finger_w l $switch_l nf $fingers \
+    global pitch finger_w switch_l contact_cover
+    device sg13_lv_nmos $name $x $y w $finger_w l $switch_l nf $fingers diffcov $contact_cover \
         topc 0 botc 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
     set first [expr {$x - $fingers * $pitch / 2.0}]
     set last [expr {$first + $fingers * $pitch}]
+
+    # The stripes are centred 0.095 above the origin, 1.86 um long at full cover.
+    set middle [expr {$y + 0.095}]
+    set stripe_half [expr {0.93 * $contact_cover / 100.0}]
+    set via_half [expr {min(0.55, $stripe_half - 0.1)}]
 
     # join sources to the rail and drains to the strap
     for {set i 0} {$i <= $fingers} {incr i} {
         set xs [expr {$first + $i * $pitch}]
         if {$i % 2 == 0} {
-            rect m1 [expr {$xs - 0.13}] [expr {$y + 0.9}] [expr {$xs + 0.13}] [expr {$y + 1.5}]
+            rect m1 [expr {$xs - 0.13}] [expr {$middle + $stripe_half - 0.1}] [expr {$xs + 0.13}] [expr {$y + 1.5}]
         } else {
-            via $xs [expr {$y + 0.1}] via1 0.1 0.55
+            via $xs $middle via1 0.1 $via_half
             if {$i % 4 == 1} {
-                pads $xs [expr {$y + 0.1}] {m3 m4}
-                via $xs [expr {$y + 0.1}] {via2 via3 via4} 0.1 0.2
+                pads $xs $middle {m3 m4}
+                via $xs $middle {via2 via3 via4} 0.1 0.2
             }
         }
     }
-    rect m2 [expr {$first + $pitch - 0.15}] [expr {$y - 0.55}] [expr {$last - $pitch + 0.15}] [expr {$y + 0.75}]
+    set strap_low [expr {$middle - $via_half - 0.1}]
+    rect m2 [expr {$first + $pitch - 0.15}] $strap_low [expr {$last - $pitch + 0.15}] [expr {$middle + $via_half + 0.1}]
 
     # take the gate strip to its riser
     set riser [expr {$first - 0.6}]
@@ -127,7 +138,7 @@ proc switch_row {name x y fingers gate} {
     # join this row's rail to the one below, beyond the last source
     rect m1 [expr {$last + 0.4}] [expr {[lindex $::row_y 0] + 1.4}] [expr {$last + 0.7}] [expr {$y + 2.0}]
     return [list [expr {$first - 0.85}] [expr {$last + 0.7}] [expr {$first + $pitch - 0.15}] \
-        [expr {$last - $pitch + 0.15}]]
+        [expr {$last - $pitch + 0.15}] $strap_low]
 }
 
 # Draw a substrate tie rail, Metal1 first because the contact replaces it.
@@ -219,12 +230,12 @@ foreach unit $units {
     set row_right -1e9
     for {set row 0} {$row < $rows} {incr row} {
         set y [lindex $row_y [expr {[llength $row_y] - 1 - $row}]]
-        lassign [switch_row ${switch}_$row $x $y $per_row $gate] left right sleft sright
+        lassign [switch_row ${switch}_$row $x $y $per_row $gate] left right sleft sright slow
         set row_left [expr {min($row_left, $left)}]
         set row_right [expr {max($row_right, $right)}]
         set strap_left [expr {min($strap_left, $sleft)}]
         set strap_right [expr {max($strap_right, $sright)}]
-        set low_strap [expr {min($low_strap, $y - 0.55)}]
+        set low_strap [expr {min($low_strap, $slow)}]
     }
 
     # draw the substrate ties over the unit's rows
