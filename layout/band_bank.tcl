@@ -114,14 +114,21 @@ proc switch_row {name x y fingers gate} {
             rect m1 [expr {$xs - 0.13}] [expr {$middle + $stripe_half - 0.1}] [expr {$xs + 0.13}] [expr {$y + 1.5}]
         } else {
             via $xs $middle via1 0.1 $via_half
-            if {$i % 4 == 1} {
-                pads $xs $middle {m3 m4}
-                via $xs $middle {via2 via3 via4} 0.1 0.2
-            }
         }
     }
+
+    # stack the drain strap from Metal2 to Metal4 with via arrays along its length
+    set strap_left [expr {$first + $pitch - 0.15}]
+    set strap_right [expr {$last - $pitch + 0.15}]
     set strap_low [expr {$middle - $via_half - 0.1}]
-    rect m2 [expr {$first + $pitch - 0.15}] $strap_low [expr {$last - $pitch + 0.15}] [expr {$middle + $via_half + 0.1}]
+    set strap_high [expr {$middle + $via_half + 0.1}]
+    foreach layer {m2 m3 m4} {
+        rect $layer $strap_left $strap_low $strap_right $strap_high
+    }
+    foreach layer {via2 via3 via4} {
+        rect $layer [expr {$strap_left + 0.06}] [expr {$strap_low + 0.06}] \
+            [expr {$strap_right - 0.06}] [expr {$strap_high - 0.06}]
+    }
 
     # take the gate strip to its riser
     set riser [expr {$first - 0.6}]
@@ -137,8 +144,7 @@ proc switch_row {name x y fingers gate} {
 
     # join this row's rail to the one below, beyond the last source
     rect m1 [expr {$last + 0.4}] [expr {[lindex $::row_y 0] + 1.4}] [expr {$last + 0.7}] [expr {$y + 2.0}]
-    return [list [expr {$first - 0.85}] [expr {$last + 0.7}] [expr {$first + $pitch - 0.15}] \
-        [expr {$last - $pitch + 0.15}] $strap_low]
+    return [list [expr {$first - 0.85}] [expr {$last + 0.7}] $strap_left $strap_right $strap_low]
 }
 
 # Draw a substrate tie rail, Metal1 first because the contact replaces it.
