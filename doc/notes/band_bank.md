@@ -17,7 +17,7 @@ The bank switches capacitance onto both ends of the tank from the static code on
 
 The block is a row of four columns, with the tuning side on the left, the bias network in the middle and the gate side on the right. In each column the capacitor sits above its switch, and the switch rows lie directly under the bottom plate. A Metal5 sheet continues the bottom plate down over the rows, and each row's drains reach it through a Metal2 to Metal4 strap with via arrays along its length. The drain resistor stands beside its unit, with its lower end lifted to the plate and its upper end on the vbank rail (Metal2) along the top edge. XRBT, XRBB and XCBK fill the middle. The two plates of each side are joined by a TopMetal1 bridge, and each tank port is a TopMetal1 tab at its own edge of the block.
 
-Every switch row has its gates at the bottom and its sources on the substrate tie rail above it. The gates reach band0 and band1, which run as Metal2 tracks along the bottom edge, through a Metal3 riser at the left end of each unit. The band wiring therefore stays more than 3 um below the tank plates and every resistor, with a vss rail between it and each of them.
+Every switch row has its gates at the bottom and its sources on the substrate tie rail above it. The gates reach band0 and band1, which run as Metal2 tracks along the bottom edge, through a Metal3 riser at the left end of each unit. The band wiring therefore stays more than 3 um below the tank plates and every resistor.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -40,7 +40,7 @@ The figures below are from `signoff run signoff/band_bank.toml`, which ends with
 | drain0, drain1 to vss | 10.3 fF, 19.2 fF |
 | gdrain0, gdrain1 to vss | 4.6 fF, 7.7 fF |
 
-Most of each drain's figure is not wiring that the script draws. The bottom plate gives 2.1 fF (XC0) and 3.3 fF (XC1), and the sidewall between the generator's source and drain stripes gives about 0.14 fF per finger. The sheet, straps, vias and resistor head add 3.8 fF to drain0, 7.2 fF to drain1, 2.1 fF to gdrain0 and 3.1 fF to gdrain1. The tank nodes see 1.8 fF (ind_tune) and 0.8 fF (ind_gate) to the drains beyond what the lone plates show, and 0.02 fF to band0 and band1. No capacitance from vbank to either band net is extracted.
+Most of each drain's figure is not wiring that the script draws. The bottom plate gives 2.1 fF (XC0) and 3.3 fF (XC1), and the sidewall between the generator's source and drain stripes gives about 0.14 fF per finger. The sheet, straps, vias and resistor head add 3.8 fF to drain0, 7.2 fF to drain1, 2.1 fF to gdrain0 and 3.1 fF to gdrain1. Beyond what the lone plates show, ind_tune sees 0.47 fF to the drains and 0.27 fF to the inner nets of the drain resistors, and ind_gate 0.39 fF and 0.15 fF. Each tank node sees at most 0.02 fF to band0 and band1 together. No capacitance from vbank to either band net is extracted.
 
 The bench `benches/bank_steps.sp` holds both tank nodes at 0.9 V through 1 GOhm, drives band0 and band1 through 1 kOhm at each code, and injects 1 A of AC current into one node of each of two copies. It prints C and Q at 2.75 GHz, and bank_steps_down counts the code steps at which either side does not rise.
 
