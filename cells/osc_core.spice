@@ -9,7 +9,7 @@ XC2 source vss cap_cmim w=37u l=37u ; 2.05 pF, about twice C1 plus Cgs, where th
 XMT source vtail vss vss sg13_lv_nmos w=384u l=1u ng=48 rfmode=1 pre_layout=0 ; 4.8 mA, 48 fingers of the bias diode, long for output resistance and matching
 
 * drain feed
-XRD vdd drain vss rppd w=40u l=0.4u ; about 3 ohm, drops 14 mV, so M1 keeps its drain near vdd
+XRD vdd drain vss rppd w=46u l=0.5u ; about 4.3 ohm, drops 21 mV, so M1 keeps its drain near vdd; the 40u by 0.4u it replaces is shorter than rppd's 0.5 um minimum (Rppd.e), and this one is within 0.6 % of it at every corner
 XCD drain vss cap_cmim w=120u l=120u ; 21.6 pF, 2.5 ohm at 2.85 GHz, so the drain is an RF ground and Cgd no Miller load
 
 * gate bias
