@@ -3,13 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model layout extract test main signoff clean
+.PHONY: all model layout test main signoff clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-all: model layout extract
+all: model layout
 
 # Counter model for d_cosim
 model:
@@ -25,18 +25,6 @@ build/layout/%.gds: layout/%.tcl tools/gds_layers.py
 		|| { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "$<: Magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_layers.py $@ || { rm -f $@; exit 1; }
-
-# Tank blocks: Magic's extraction with every MOS put in the kit's RF mode, which signoff then simulates
-# Each tank configuration names the RF netlist in its [vars] entry rf_netlist. signoff extract refuses
-# to run while that file is missing, so the rule empties the entry and extraction takes Magic's own.
-RF_BLOCKS := $(filter osc_core varactor band_bank,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
-RF_NETLISTS := $(patsubst %,build/extracted/%.rf.spice,$(RF_BLOCKS))
-
-extract: $(RF_NETLISTS)
-
-build/extracted/%.rf.spice: build/layout/%.gds cells/%.spice signoff/%.toml tools/rf_extract.py
-	signoff extract -D rf_netlist= signoff/$*.toml $*
-	python3 tools/rf_extract.py build/extracted/$*.spice $@
 
 # Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
 test: model layout

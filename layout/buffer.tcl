@@ -8,9 +8,9 @@ set rb_l 36
 set mf_w 40
 set mf_l 0.13
 set mf_nf 10
-set mft_w 80
+set mft_w 35
 set mft_l 0.5
-set mft_nf 16
+set mft_nf 7
 
 # The bias resistor is drawn as this many equal segments in series, so that it fits beside
 # the follower with both ends at the top. LVS merges them back into the schematic's one.

@@ -11,7 +11,7 @@ The bank switches capacitance onto both ends of the tank from the static code on
 
 ## Layout
 
-`layout/band_bank.tcl` places the kit's Magic generators and wires them with painted boxes and vias. Every device size, the rows of each switch and the contact cover of the switch stripes are variables at the top of the script. `make layout` writes `build/layout/band_bank.gds`, and `make extract` writes the RF-mode netlist `build/extracted/band_bank.rf.spice` that `signoff/band_bank.toml` signs off.
+`layout/band_bank.tcl` places the kit's Magic generators and wires them with painted boxes and vias. Every device size, the rows of each switch and the contact cover of the switch stripes are variables at the top of the script. `make layout` writes `build/layout/band_bank.gds`, and `signoff/band_bank.toml` signs off signoff's extraction of it, `build/extracted/band_bank.spice`.
 
 ![band bank layout](../layout/band_bank.png)
 
@@ -29,7 +29,7 @@ Every switch row has its gates at the bottom and its sources on the substrate ti
 
 ## Results
 
-The figures below are from `signoff run signoff/band_bank.toml`, which ends with SIGNOFF PASS (DRC, LVS, extraction and the row at five corners), and from `python3 tools/net_caps.py build/extracted/band_bank.rf.spice NET ...`. A plate figure is Magic's extraction of a lone cap_cmim of the same size.
+The figures below are from `signoff run signoff/band_bank.toml`, which ends with SIGNOFF PASS (DRC, LVS, extraction and the row at five corners), and from `python3 tools/net_caps.py build/extracted/band_bank.spice NET ...`. A plate figure is Magic's extraction of a lone cap_cmim of the same size.
 
 | Figure | Value |
 |---|---|
@@ -59,7 +59,7 @@ The first script computed the resistor height as `72 / 5` in Tcl, which is integ
 
 The TopMetal1 strap over XCBK's TopVia1 had 0.2 um of enclosure against the 0.42 um of TV1.d. The strap now runs past the via by more than that.
 
-`signoff extract` refuses to run while the configuration's `extracted` file is missing, with "there is no file build/extracted/band_bank.rf.spice". The configuration therefore names that file through its [vars] entry rf_netlist, and `make extract` runs `signoff extract -D rf_netlist=`, so that the extraction takes Magic's own netlist. The same `signoff extract` already writes rfmode=1 on every switch finger, carried over from the schematic, so `tools/rf_extract.py` now keeps an rfmode=1 it finds and still refuses any other value.
+The first flow ran `signoff extract` and then a project script that put every MOS of the extraction in RF mode, and named that netlist in the configuration's `extracted` key. signoff refused the key while the file did not exist, and the script refused the netlist, because signoff's extraction already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted finger. The script and the key were removed, and the block is signed off on signoff's own extraction (`signoff extract CONFIG CELL` writes it to `build/extracted/CELL.spice`).
 
 On the first extraction the bank at code 0 read 105.4 fF on the tuning side and 36.9 fF on the gate side, against 75.1 fF and 28.6 fF on the schematic. The schematic's switches use pre_layout=0, which leaves out the Metal1 stripe sidewall, and that sidewall was more than half of the added drain capacitance. With the generator's contacts on half of each stripe (`contact_cover 50`) the sidewall halves, and code 0 reads 98.3 fF and 35.1 fF. The kit's own layout estimate, a copy of the schematic with pre_layout=1 in the same tt deck, gives 88.7 fF and 33.1 fF. The shorter contact rows add source and drain resistance, which the c-only extraction that signs off does not see.
 

@@ -56,7 +56,7 @@ The capacitors above 30 um are arrays of equal units (C2 four of 18.5 um, XCD si
 
 ### Results
 
-The capacitances are from `build/extracted/osc_core.rf.spice`. The M1 groups with their ties, and C1, were also extracted alone by Magic with signoff's extraction settings, to separate their own capacitance from the wiring's.
+The capacitances are from `build/extracted/osc_core.spice`. The M1 groups with their ties, and C1, were also extracted alone by Magic with signoff's extraction settings, to separate their own capacitance from the wiring's.
 
 | Figure | Value |
 |---|---|
@@ -102,4 +102,4 @@ The first floorplan put C2 east of the tail, so C1's current reached C2 along th
 
 The gate swings from about 0 V to 1.85 V at tt (reported by the phase-noise bench). The peak gate-to-source and gate-to-drain voltages of M1 have not been checked against the kit's rating. The tail current could be cut with an amplitude loop, but none is built.
 
-`make extract` does not build `build/extracted/osc_core.rf.spice` yet. Without the file, `signoff extract` stops at the configuration ("extracted of osc_core: there is no file build/extracted/osc_core.rf.spice"). With it, `tools/rf_extract.py` refuses signoff's netlist ("device already sets rfmode: X0"), because signoff already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted MOS. `signoff extract -D rf_netlist= signoff/osc_core.toml osc_core` writes the extraction without the configured file.
+The first flow ran `signoff extract` and then a project script that put every MOS of the extraction in RF mode, and named that netlist in the configuration's `extracted` key. signoff refused the key while the file did not exist, and the script refused the netlist, because signoff's extraction already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted finger. The script and the key were removed, and the block is signed off on signoff's own extraction (`signoff extract CONFIG CELL` writes it to `build/extracted/CELL.spice`).

@@ -23,7 +23,7 @@ XCB is the generator's 4 by 3 array of 28.85 um units on a 30.65 um pitch, becau
 
 ## Parasitics
 
-The figures below are from Magic's extraction of the block (`build/extracted/varactor.rf.spice`). The plate figures come from the same Magic commands run on the generator's 4 by 3 array alone. The bottom plate shields most of the top plate from the substrate, so the top plate carries a fifth of the bottom plate's parasitic.
+The figures below are from Magic's extraction of the block (`build/extracted/varactor.spice`). The plate figures come from the same Magic commands run on the generator's 4 by 3 array alone. The bottom plate shields most of the top plate from the substrate, so the top plate carries a fifth of the bottom plate's parasitic.
 
 | Capacitance | Whole block | Plates alone | Wiring |
 |---|---|---|---|
@@ -65,4 +65,4 @@ The substrate tie bars beside the rows first started just above the ring, which 
 
 The right tie bar first lay inside the n-well edge (NW.f). It now sits 0.4 um outside the well, as the left bar does.
 
-The extraction target does not work for this block yet. On a clean build, `make extract` stops in `signoff extract signoff/varactor.toml varactor` with "there is no file build/extracted/varactor.rf.spice", because the configuration names that netlist before it exists. Once the file exists, `signoff extract` writes that same netlist back as `build/extracted/varactor.spice` ("extracted by the project") and does not extract the layout again. Magic's netlist from signoff 1.6c already puts `rfmode=1` on every unit whose schematic device has it, so `tools/rf_extract.py` refuses it ("device already sets rfmode: X0"). The six dummies carry no rfmode, which does not matter because all their terminals are on vss. The netlist signed off here was made by `signoff extract` on a copy of `signoff/varactor.toml` without its `extracted` line and copied unchanged to `build/extracted/varactor.rf.spice`.
+The first flow ran `signoff extract` and then a project script that put every MOS of the extraction in RF mode, and named that netlist in the configuration's `extracted` key. signoff refused the key while the file did not exist, and the script refused the netlist, because signoff's extraction already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted finger. The script and the key were removed, and the block is signed off on signoff's own extraction (`signoff extract CONFIG CELL` writes it to `build/extracted/CELL.spice`).
