@@ -3,13 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model layout test main signoff clean
+.PHONY: all model layout extract test main signoff clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-all: model layout
+all: model layout extract
 
 # Counter model for d_cosim
 model:
@@ -26,8 +26,19 @@ build/layout/%.gds: layout/%.tcl tools/gds_layers.py
 	@test -s $@ || { echo "$<: Magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_layers.py $@ || { rm -f $@; exit 1; }
 
+# Drawn blocks: signoff's extraction, which keeps the schematic's RF mode, with identical parallel fingers
+# merged into one instance each. A configuration names the merged netlist in its [vars] entry merged,
+# and signoff extract refuses a missing file, so the entry is emptied while extracting.
+MERGED := $(patsubst layout/%.tcl,build/extracted/%.merged.spice,$(filter-out layout/divider.tcl layout/bias.tcl,$(wildcard layout/*.tcl)))
+
+extract: $(MERGED)
+
+build/extracted/%.merged.spice: build/layout/%.gds cells/%.spice signoff/%.toml tools/merge_parallel.py
+	signoff extract -D merged= signoff/$*.toml $*
+	python3 tools/merge_parallel.py build/extracted/$*.spice $@
+
 # Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
-test: model layout
+test: model layout extract
 	python3 tests/run_tests.py
 	@for gds in $(LAYOUTS); do \
 		echo "python3 tools/layout_rules.py $$gds"; \
@@ -41,7 +52,7 @@ main: model
 	signoff sim signoff/dubhe_tank.toml system --corner tt --samples 0
 
 # Every configuration, whole, as CI runs it
-signoff: model layout
+signoff: model layout extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

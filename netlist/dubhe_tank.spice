@@ -1,5 +1,6 @@
 * dubhe-tank macro netlist
-* Wire loads below are estimates for the schematic, to be replaced by the extracted core.
+* A drawn block brings its own wiring in its extraction. The loads below are estimates of the
+* wiring between blocks, which is not drawn.
 .subckt dubhe_tank vdd vddd vss iref en band0 band1 vtune ind_gate ind_tune clk_out div8
 * blocks
 Xbias iref en vgate vtail vbuf vdd vss bias
@@ -9,9 +10,9 @@ Xbank ind_gate ind_tune band0 band1 vdd vss band_bank
 Xbuffer ind_gate vbuf buf_out vdd vss buffer
 Xdivider buf_out en clk_out div8 vddd vss divider
 
-* estimated wire loads
-Cw_gate ind_gate vss 40f
-Cw_tune ind_tune vss 40f
+* estimated wire loads between blocks
+Cw_gate ind_gate vss 15f
+Cw_tune ind_tune vss 15f
 Cw_buf buf_out vss 15f
 Cw_vgate vgate vss 10f
 Cw_vtail vtail vss 20f
