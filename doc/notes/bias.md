@@ -1,6 +1,6 @@
 # Bias block
 
-The bias block mirrors the 50 uA reference at iref into the core tail (100 uA into a diode that is one finger of the 44-finger tail), the buffer tail (50 uA, one of 16 fingers) and the gate replica (100 uA), which sets vgate. The headroom bench (`benches/headroom.sp`) prints the cycle minimum of V_DS - V_DSAT of every mirror and tail device over the settled part of an enable transient at code 0 and vtune 1.1 V, where the swing is largest.
+The bias block mirrors the 50 uA reference at iref into the core tail (100 uA into a diode that is one finger of the 48-finger tail), the buffer tail (50 uA, one of 7 fingers) and the gate replica (100 uA), which sets vgate. The headroom bench (`benches/headroom.sp`) prints the cycle minimum of V_DS - V_DSAT of every mirror and tail device over the settled part of an enable transient at code 0 and vtune 1.1 V, where the swing is largest.
 
 ## Mirror units in triode at ss_cold
 
@@ -52,7 +52,7 @@ The west region holds XMTD, XRTL, XMOT, the replica XMGR and XRGR, and the east 
 
 ### Results
 
-`benches/bias_currents.sp` sinks 50 uA from iref through a current source with 1 MOhm across it and holds en at vdd through 1 kOhm. It loads vtail with one core tail finger (8u by 1u) and vbuf with one buffer tail finger (5u by 0.5u), both with their drains at 0.45 V, and vgate with 1 MOhm. The row asks for 90 to 110 uA in the core tail finger at every corner. The block measures 76.78 um by 51.96 um (3989.5 um2), and its wiring adds 336.7 fF in all, of which 38.3 fF is on vgate.
+`benches/bias_currents.sp` sinks 50 uA from iref through a current source with 1 MOhm across it and holds en at vdd through 1 kOhm. It loads vtail with one core tail finger (8u by 1u) and vbuf with one buffer tail finger (5u by 0.5u), both with their drains at 0.45 V, and vgate with 1 MOhm. The row asks for 90 to 110 uA in the core tail finger at every corner. The block measures 76.78 um by 51.96 um (3989.5 um2), and its wiring adds 336.7 fF in all. Of that, 38.3 fF is on vgate (`python3 tools/net_caps.py build/signoff/bias/netlists/bias.spice vgate`).
 
 | Corner | Tail finger | Buffer finger | vgate | Supply current |
 |---|---|---|---|---|
