@@ -29,7 +29,7 @@ build/layout/%.gds: layout/%.tcl tools/gds_layers.py
 # Drawn blocks: signoff's extraction, which keeps the schematic's RF mode, with identical parallel fingers
 # merged into one instance each. A configuration names the merged netlist in its [vars] entry merged,
 # and signoff extract refuses a missing file, so the entry is emptied while extracting.
-MERGED := $(patsubst layout/%.tcl,build/extracted/%.merged.spice,$(filter-out layout/divider.tcl layout/bias.tcl,$(wildcard layout/*.tcl)))
+MERGED := $(patsubst layout/%.tcl,build/extracted/%.merged.spice,$(filter-out layout/divider.tcl,$(wildcard layout/*.tcl)))
 
 extract: $(MERGED)
 

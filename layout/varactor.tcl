@@ -1,7 +1,7 @@
 # dubhe-tank tuning varactor layout
 
 # varactor units, as in cells/varactor.spice
-set units 385
+set units 320
 set rows 3
 set unit_w 2
 set unit_l 0.35
