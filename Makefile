@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model layout extract test main signoff clean
+.PHONY: all model layout extract test main signoff crossings clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -56,6 +56,17 @@ signoff: model layout extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
+	done
+
+# Corner crossings, once and outside CI: each block's shortest bench and the macro's AC bench
+CROSSING_BENCHES := core_za varactor_cv bank_steps bias_currents buffer_swing deadtank divider_speed zin
+
+crossings: model layout extract
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim crossings/crossings.toml $$bench --samples 0"; \
+		signoff sim crossings/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
+		grep -E "^$$bench |^row " build/crossings/$$bench.log; \
 	done
 
 clean:

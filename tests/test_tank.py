@@ -154,3 +154,54 @@ class SweepFileTests(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PortCapacitanceTests(unittest.TestCase):
+
+    def test_gate_capacitance_is_a_shunt(self):
+        # A pure negative resistance in series with C_gate, loaded by C_x to ground, by hand
+        frequency, za, zt = series_tank(2.0e-12)
+        loaded, _ = tank.with_port_capacitance(frequency, za, zt, gate_f=0.2e-12)
+        w = 2 * np.pi * frequency
+        expected = 1 / (1 / za + 1j * w * 0.2e-12)
+        self.assertTrue(np.allclose(loaded, expected))
+
+    def test_tune_capacitance_adds_to_c_tune(self):
+        # The tank side is L, R and C_T, so 0.5 pF at ind_tune is a C_T of 2.5 pF
+        frequency, za, zt = series_tank(2.0e-12)
+        _, loaded = tank.with_port_capacitance(frequency, za, zt, tune_f=0.5e-12)
+        _, _, expected = series_tank(2.5e-12)
+        self.assertTrue(np.allclose(loaded, expected))
+
+    def test_gate_budget_by_hand(self):
+        # A fixed R_a in series with C_g, shunted by C_x, keeps R_a / ((1 + C_x/C_g)^2 + (w C_x R_a)^2)
+        # as its real part, so a ratio of 2.6 leaves a little less than C_g (sqrt(2.6 / 2) - 1)
+        sweeps = [series_tank(2.0e-12, r_active=2.6 * R_TANK)]
+        budget = tank.port_budget_f(sweeps, "gate")
+        bound = C_GATE * (np.sqrt(2.6 / 2.0) - 1)
+        self.assertLess(budget, bound)
+        self.assertGreater(budget, 0.97 * bound)
+        ratio = tank.worst_ratio(sweeps, gate_f=budget)
+        self.assertAlmostEqual(ratio, 2.0, delta=0.01)
+
+    def test_budget_is_zero_below_the_limit(self):
+        sweeps = [series_tank(2.0e-12, r_active=1.9 * R_TANK)]
+        self.assertEqual(tank.port_budget_f(sweeps, "gate"), 0.0)
+
+    def test_worst_sweep_sets_the_budget_in_both_orders(self):
+        strong = series_tank(2.0e-12, r_active=3.0 * R_TANK)
+        weak = series_tank(2.0e-12, r_active=2.3 * R_TANK)
+        first = tank.port_budget_f([strong, weak], "gate")
+        second = tank.port_budget_f([weak, strong], "gate")
+        self.assertEqual(first, second)
+        self.assertAlmostEqual(first, tank.port_budget_f([weak], "gate"), delta=1e-18)
+        self.assertLess(first, tank.port_budget_f([strong], "gate"))
+
+    def test_tune_budget_capped_where_negres_grows(self):
+        # Capacitance at ind_tune lowers the frequency, so R_a / loss only grows
+        sweeps = [series_tank(2.0e-12, r_active=2.2 * R_TANK)]
+        self.assertEqual(tank.port_budget_f(sweeps, "tune"), tank.BUDGET_LARGEST_F)
+
+    def test_unknown_port_fails(self):
+        with self.assertRaises(tank.TankError):
+            tank.port_budget_f([series_tank(2.0e-12)], "drain")

@@ -10,6 +10,15 @@ from measure import MeasureError, column, read_wrdata  # noqa: E402
 
 BAND_LOW_HZ = 2.60e9
 BAND_HIGH_HZ = 2.85e9
+RATIO_LIMIT = 2.0
+
+# The off-core inductor of netlist/dubhe_tank.spice
+L_INDUCTOR = 5e-9
+R_INDUCTOR = 7.2
+
+# Port budgets are searched to this size and resolution
+BUDGET_LARGEST_F = 1e-12
+BUDGET_RESOLUTION_F = 0.1e-15
 VTUNE_STEPS = (0.1, 0.35, 0.6, 0.85, 1.1)
 SWEEP_NAME = re.compile(r"zin_b([01])([01])_v([0-9.]+)\.txt$")
 
@@ -45,7 +54,8 @@ def oscillation_point(frequency, za, zt):
     }
 
 
-def load_sweep(path):
+def read_sweep(path):
+    """Frequency, active impedance and tank impedance of one stored AC sweep."""
     try:
         table = read_wrdata(path)
         za = column(table, "za_re") + 1j * column(table, "za_im")
@@ -53,22 +63,80 @@ def load_sweep(path):
         frequency = column(table, "frequency")
     except MeasureError as problem:
         raise TankError(str(problem)) from None
-    return oscillation_point(frequency, za, zt)
+    return frequency, za, zt
 
 
-def load_all(folder):
-    """Oscillation points of every code and tuning step, keyed by (code, vtune)."""
+def load_sweep(path):
+    return oscillation_point(*read_sweep(path))
+
+
+def load_all(folder, reader=load_sweep):
+    """Every code and tuning step's sweep, read by reader and keyed by (code, vtune)."""
     points = {}
     for path in sorted(Path(folder).glob("zin_b*_v*.txt")):
         match = SWEEP_NAME.search(path.name)
         if not match:
             raise TankError(f"{path}: unexpected name")
         code = 2 * int(match.group(1)) + int(match.group(2))
-        points[(code, float(match.group(3)))] = load_sweep(path)
+        points[(code, float(match.group(3)))] = reader(path)
     expected = {(code, volts) for code in range(4) for volts in VTUNE_STEPS}
     if set(points) != expected:
         raise TankError(f"{folder}: {len(expected - set(points))} sweeps missing")
     return points
+
+
+def with_port_capacitance(frequency, za, zt, gate_f=0.0, tune_f=0.0):
+    """Active and tank impedances with extra capacitance from ind_gate and ind_tune to ground.
+
+    The tank side is measured through the inductor, so its series L and R are taken off
+    before the capacitance at ind_tune is added, and put back after.
+    """
+    w = 2 * np.pi * frequency
+    za_loaded = za / (1 + 1j * w * gate_f * za)
+    inductor = R_INDUCTOR + 1j * w * L_INDUCTOR
+    tune = zt - inductor
+    zt_loaded = inductor + tune / (1 + 1j * w * tune_f * tune)
+    return za_loaded, zt_loaded
+
+
+def worst_ratio(sweeps, gate_f=0.0, tune_f=0.0):
+    """Smallest negres ratio over the sweeps with the given port capacitance."""
+    ratios = []
+    for frequency, za, zt in sweeps:
+        loaded = with_port_capacitance(frequency, za, zt, gate_f, tune_f)
+        ratios.append(oscillation_point(frequency, *loaded)["ratio"])
+    return min(ratios)
+
+
+def port_budget_f(sweeps, port, limit=RATIO_LIMIT, largest=BUDGET_LARGEST_F,
+                  resolution=BUDGET_RESOLUTION_F):
+    """Largest extra capacitance at one port ("gate" or "tune") that keeps every ratio at the limit.
+
+    Returns 0 where the ratio is already below the limit, and largest where even that holds.
+    A load that moves an oscillation point out of the sweep counts as a miss.
+    """
+    if port not in ("gate", "tune"):
+        raise TankError(f"unknown port {port}")
+
+    def holds(capacitance):
+        keyword = {"gate_f": capacitance} if port == "gate" else {"tune_f": capacitance}
+        try:
+            return worst_ratio(sweeps, **keyword) >= limit
+        except TankError:
+            return False
+
+    if not holds(0.0):
+        return 0.0
+    if holds(largest):
+        return largest
+    low, high = 0.0, largest
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 def worst(points, key):
@@ -126,6 +194,11 @@ def main(folder):
     print(f"band_overlap_ratio = {band_overlap_ratio(ranges):.4f}")
     print(f"ac_cover_code = {code}")
     print(f"ac_cover_margin_mhz = {margin:.2f}")
+
+    # Budget of extra capacitance at each tank port, from the same stored sweeps
+    sweeps = list(load_all(folder, read_sweep).values())
+    for port in ("gate", "tune"):
+        print(f"port_budget_{port}_ff = {port_budget_f(sweeps, port) * 1e15:.1f}")
 
 
 if __name__ == "__main__":
