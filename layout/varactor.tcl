@@ -1,10 +1,29 @@
 # dubhe-tank tuning varactor layout
 
 # varactor units, as in cells/varactor.spice
-set units 320
+set units 181
 set rows 3
-set unit_w 2
+set unit_w 4
 set unit_l 0.35
+
+# finger rows in um
+set tap_height 0.3
+set tap_space 0.35
+set head_clearance 1.2
+set stub_width 0.16
+set gate_pad 0.3
+set gate_strap 0.5
+set spine 0.6
+set spine_space 0.3
+
+# kit rules that set the finger geometry in um
+set contact 0.16
+set via 0.2
+set contact_to_gate 0.11
+set contact_enclosure 0.07
+set metal_enclosure 0.05
+set poly_endcap 0.18
+set poly_contact_space 0.14
 
 # DC block as an array of equal cap_cmim units
 set cap_columns 4
@@ -19,9 +38,6 @@ set rh_l 12
 
 # wiring sizes in um
 set ring 0.8
-set row_pitch 3.4
-set spine 0.6
-set gate_strap 0.55
 set plate_bar 1.0
 set top_bar 2.0
 
@@ -74,28 +90,34 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Share the units among the rows, the first rows taking one more, and add a dummy at each end
+# Share the units among the rows, the first rows taking one more
 set fingers {}
 for {set row 0} {$row < $rows} {incr row} {
-    lappend fingers [expr {$units / $rows + ($row < $units % $rows) + 2}]
+    lappend fingers [expr {$units / $rows + ($row < $units % $rows)}]
 }
 set widest [tcl::mathfunc::max {*}$fingers]
 
-# Set the floorplan. Every finger row keeps the generator's geometry: stripe i lies
-# i * (l + 0.38) from the first, the diffusion spans -1.095 to 0.905 about the
-# origin, and the gate contacts lie at 1.045 to 1.205.
-set pitch [expr {$unit_l + 0.38}]
+# Set the floorplan. A row holds a dummy gate at each end. Tap k lies below row k
+# and above row k - 1, so both ends of every finger have a tap.
+set stripe_edge [expr {$contact_enclosure + $contact / 2.0}]
+set pitch [expr {$unit_l + $contact + 2 * $contact_to_gate}]
+set gate_offset [expr {$contact_enclosure + $contact + $contact_to_gate}]
+set head [expr {$poly_contact_space + $contact + $contact_enclosure}]
+set stub_top [expr {$contact_enclosure + $contact + $metal_enclosure}]
+set strap_offset [expr {$poly_contact_space + ($contact - $gate_pad) / 2.0}]
+set row_pitch [expr {$tap_height + $tap_space + $unit_w + $head_clearance}]
 set resistor_x [expr {$ring + 1.9}]
 set bar_left [expr {$resistor_x + 1.7}]
 set well_left [expr {$bar_left + 0.9}]
-set first [expr {$well_left + 0.5}]
-set last [expr {$first + $widest * $pitch}]
-set well_right [expr {$last + 0.5}]
+set left_spine [expr {$well_left + 0.2}]
+set first [expr {$left_spine + $spine + $spine_space}]
+set last [expr {$first + 2 * $stripe_edge + ($widest + 2) * $pitch}]
+set right_spine [expr {$last + $spine_space}]
+set well_right [expr {$right_spine + $spine + 0.2}]
 set bar_right [expr {$well_right + 0.9}]
-set row_y [expr {$ring + 2.45}]
-set top_row_y [expr {$row_y + ($rows - 1) * $row_pitch}]
-set well_bottom [expr {$row_y - 2.05}]
-set well_top [expr {$top_row_y + 1.6}]
+set well_bottom [expr {$ring + 0.4}]
+set tap_bottom [expr {$well_bottom + 0.3}]
+set well_top [expr {$tap_bottom + $rows * $row_pitch + $tap_height + 0.3}]
 set vss_bar_y [expr {$well_top + 0.4}]
 set plate_bar_y [expr {$vss_bar_y + 0.95}]
 set cap_pitch [expr {$cap_side + 1.8}]
@@ -127,44 +149,66 @@ tie psd psc $bar_left 0 [expr {$bar_left + 0.5}] [expr {$vss_bar_y + 0.5}]
 tie psd psc [expr {$bar_right - 0.5}] 0 $bar_right [expr {$vss_bar_y + 0.5}]
 tie psd psc $bar_left $vss_bar_y $bar_right [expr {$vss_bar_y + 0.5}]
 
-# Place the finger rows, each above its own n-well tap and vss rail
-set mosopts {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0}
+# Draw the n-well taps, each on a Metal1 rail out to the substrate tie bars
+for {set tap 0} {$tap <= $rows} {incr tap} {
+    set y [expr {$tap_bottom + $tap * $row_pitch}]
+    rect metal1 $bar_left $y $bar_right [expr {$y + $tap_height}]
+    rect nsd $first $y $last [expr {$y + $tap_height}]
+    rect nsc [expr {$first + $contact_enclosure}] [expr {$y + $contact_enclosure}] \
+        [expr {$last - $contact_enclosure}] [expr {$y + $tap_height - $contact_enclosure}]
+}
+
+# Draw the finger rows by hand, so that no source or drain metal runs beside a gate.
+# Each stripe has one contact at its tap end, because in accumulation the charge
+# reaches the gates through the well and not through the p+ stripes.
 for {set row 0} {$row < $rows} {incr row} {
-    set count [lindex $fingers $row]
-    set y [expr {$row_y + $row * $row_pitch}]
-    set end [expr {$first + $count * $pitch}]
-    device sg13_lv_pmos varactor_row$row [expr {($first + $end) / 2.0}] $y \
-        w $unit_w l $unit_l nf $count {*}$mosopts
+    set count [expr {[lindex $fingers $row] + 2}]
+    set rail_top [expr {$tap_bottom + $row * $row_pitch + $tap_height}]
+    set bottom [expr {$rail_top + $tap_space}]
+    set top [expr {$bottom + $unit_w}]
+    set next_rail [expr {$top + $head_clearance}]
+    set right [expr {$first + 2 * $stripe_edge + $count * $pitch}]
+    rect pdiff $first $bottom $right $top
 
-    # Draw the tap, whose rail also joins every source and drain stripe to vss
-    rect metal1 $bar_left [expr {$y - 1.8}] $bar_right [expr {$y - 1.0}]
-    rect nsd [expr {$first - 0.15}] [expr {$y - 1.745}] [expr {$last + 0.15}] [expr {$y - 1.445}]
-    rect nsc [expr {$first - 0.08}] [expr {$y - 1.675}] [expr {$last + 0.08}] [expr {$y - 1.515}]
+    # Draw the gates, each with its poly contact and Metal1 pad above the diffusion
+    set half [expr {$unit_l / 2.0}]
+    set contact_y [expr {$top + $poly_contact_space + $contact / 2.0}]
+    for {set gate 0} {$gate < $count} {incr gate} {
+        set x [expr {$first + $gate_offset + $gate * $pitch + $half}]
+        rect pfet [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect poly [expr {$x - $half}] [expr {$bottom - $poly_endcap}] [expr {$x + $half}] $bottom
+        rect poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + $head}]
+        rect metal1 [expr {$x - $gate_pad / 2.0}] [expr {$contact_y - $gate_pad / 2.0}] \
+            [expr {$x + $gate_pad / 2.0}] [expr {$contact_y + $gate_pad / 2.0}]
+        rect pc [expr {$x - $contact / 2.0}] [expr {$contact_y - $contact / 2.0}] \
+            [expr {$x + $contact / 2.0}] [expr {$contact_y + $contact / 2.0}]
 
-    # Tie each dummy gate to the outer stripe beside it
-    foreach {stripe side} [list $first 1 $end -1] {
-        set inner [expr {$stripe + $side * 0.52}]
-        rect metal1 [expr {min($stripe - $side * 0.13, $inner)}] [expr {$y + 1.045}] \
-            [expr {max($stripe - $side * 0.13, $inner)}] [expr {$y + 1.205}]
-        rect metal1 [expr {$stripe - 0.13}] [expr {$y + 0.8}] [expr {$stripe + 0.13}] [expr {$y + 1.205}]
+        # Tie the dummy gates at the row ends up to the next tap rail
+        if {$gate == 0 || $gate == $count - 1} {
+            rect metal1 [expr {$x - $gate_pad / 2.0}] $contact_y [expr {$x + $gate_pad / 2.0}] \
+                [expr {$next_rail + 0.1}]
+        } else {
+            rect via1 [expr {$x - $via / 2.0}] [expr {$contact_y - $via / 2.0}] \
+                [expr {$x + $via / 2.0}] [expr {$contact_y + $via / 2.0}]
+        }
     }
 
-    # Strap the inner gates on Metal1 and Metal2, with a via over each contact
-    set gate_first [expr {$first + 1.5 * $pitch}]
-    set gate_last [expr {$end - 1.5 * $pitch}]
-    rect metal1 [expr {$gate_first - 0.155}] [expr {$y + 1.045}] [expr {$gate_last + 0.155}] [expr {$y + 1.345}]
-    for {set gate 1} {$gate < $count - 1} {incr gate} {
-        set x [expr {$first + ($gate + 0.5) * $pitch}]
-        rect via1 [expr {$x - 0.1}] [expr {$y + 1.095}] [expr {$x + 0.1}] [expr {$y + 1.295}]
+    # Join every stripe to the tap rail below through a stub
+    for {set stripe 0} {$stripe <= $count} {incr stripe} {
+        set x [expr {$first + $stripe_edge + $stripe * $pitch}]
+        rect metal1 [expr {$x - $stub_width / 2.0}] [expr {$rail_top - 0.1}] [expr {$x + $stub_width / 2.0}] \
+            [expr {$bottom + $stub_top}]
+        rect pdc [expr {$x - $contact / 2.0}] [expr {$bottom + $contact_enclosure}] \
+            [expr {$x + $contact / 2.0}] [expr {$bottom + $contact_enclosure + $contact}]
     }
-    rect metal2 [expr {$first - 0.1 - $spine}] [expr {$y + 1.0}] [expr {$last + 0.1 + $spine}] \
-        [expr {$y + 1.0 + $gate_strap}]
+
+    # Strap the inner gates on Metal2 between the spines
+    set strap_bottom [expr {$top + $strap_offset}]
+    if {$row == 0} {set spine_bottom $strap_bottom}
+    rect metal2 $left_spine $strap_bottom [expr {$right_spine + $spine}] [expr {$strap_bottom + $gate_strap}]
 }
 
 # Run the gate spines up both ends of the rows to the bottom plate bar
-set spine_bottom [expr {$row_y + 1.0}]
-set left_spine [expr {$first - 0.1 - $spine}]
-set right_spine [expr {$last + 0.1}]
 set left_top [expr {max($rt_top + 0.25, $plate_bar_y + $plate_bar)}]
 rect metal2 $left_spine $spine_bottom [expr {$left_spine + $spine}] $left_top
 rect metal2 $right_spine $spine_bottom [expr {$right_spine + $spine}] [expr {$plate_bar_y + $plate_bar}]
