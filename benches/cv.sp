@@ -2,7 +2,7 @@ cv: small-signal C-V and Q of one varactor unit at 2.75 GHz
 
 * one unit of the array, drain, source and well on vss, in the kit's RF mode as in the cell
 Vg gate 0 dc 0.1 ac 1
-XU 0 gate 0 0 sg13_lv_pmos w=2u l=0.35u ng=1 rfmode=1 pre_layout=0
+XU 0 gate 0 0 sg13_lv_pmos w=4u l=0.35u ng=1 rfmode=1 pre_layout=0
 
 .control
 let cap_ff = vector(21)
