@@ -221,13 +221,14 @@ set cap_x [expr {$cap_left + $cap_width / 2.0}]
 set cap_y [expr {$cap_bottom + $cap_height / 2.0}]
 device cap_cmim XCB $cap_x $cap_y w $cap_side l $cap_side nx $cap_columns ny $cap_rows
 
-# Join the bottom plate columns along the bottom and the top plate columns along the top
-# The generator joins each column's units with tabs at the column's centre.
-rect metal5 $cap_left $plate_bar_y [expr {$cap_left + $cap_width}] [expr {$plate_bar_y + $plate_bar}]
+# Join the bottom plates in one Metal5 sheet that reaches down over the plate bar, and the
+# top plate columns along the top. The generator joins each column's units with tabs at
+# the column's centre. Filling the 0.6 um gaps between the bottom plates takes their edge
+# fringe off the substrate.
+rect metal5 $cap_left $plate_bar_y [expr {$cap_left + $cap_width}] $cap_top
 rect metal6 [expr {$resistor_x - 0.82}] $top_bar_y [expr {$cap_left + $cap_width}] [expr {$top_bar_y + $top_bar}]
 for {set column 0} {$column < $cap_columns} {incr column} {
     set x [expr {$cap_left - 0.3 + ($column + 0.5) * $cap_pitch}]
-    rect metal5 [expr {$x - 0.5}] [expr {$plate_bar_y + 0.5}] [expr {$x + 0.5}] [expr {$cap_bottom + 0.1}]
     rect metal6 [expr {$x - 0.82}] [expr {$plate_top - 0.1}] [expr {$x + 0.82}] [expr {$top_bar_y + 0.5}]
 }
 
