@@ -8,20 +8,20 @@ XRBB vbank vss vss rhigh w=0.5u l=90u ; about 245 kOhm
 XCBK vbank vss cap_cmim w=10u l=10u ; 0.15 pF, RF ground for the four bias resistors
 
 * tuning-side units, which move the top of each band
-XC0 ind_tune drain0 cap_cmim w=9u l=9u ; 0.15 pF unit
+XC0 ind_tune drain0 cap_cmim w=8.5u l=8.5u ; 0.15 pF unit
 XS0 drain0 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=16 rfmode=1 pre_layout=0 ; 64 um, about 20 ohm on, unit Q near 30
 XR0 vbank drain0 vss rhigh w=0.5u l=72u ; about 200 kOhm
-XC1 ind_tune drain1 cap_cmim w=12.7u l=12.7u ; 0.29 pF, two units
+XC1 ind_tune drain1 cap_cmim w=12u l=12u ; 0.29 pF, two units
 XS1 drain1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=32 rfmode=1 pre_layout=0 ; twice the unit switch
 XR1 vbank drain1 vss rhigh w=0.5u l=72u ; about 200 kOhm
 
 * gate-side units, which move the bottom of each band
 * Near vtune 1.1 V the varactor is large and C_gate sets the frequency, so only a step in C_gate reaches
 * the bottom of the band, where the capacitor corners spread the frequency most.
-XG0 ind_gate gdrain0 cap_cmim w=6u l=6u ; 31 fF unit
-XGS0 gdrain0 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=6 rfmode=1 pre_layout=0 ; 24 um, the gate node's larger swing needs a small off capacitance
+XG0 ind_gate gdrain0 cap_cmim w=4.7u l=4.7u ; 31 fF unit
+XGS0 gdrain0 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8 rfmode=1 pre_layout=0 ; 24 um, the gate node's larger swing needs a small off capacitance
 XGR0 vbank gdrain0 vss rhigh w=0.5u l=72u ; about 200 kOhm
-XG1 ind_gate gdrain1 cap_cmim w=8.5u l=8.5u ; 62 fF, two units
-XGS1 gdrain1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=12 rfmode=1 pre_layout=0 ; twice the unit switch
+XG1 ind_gate gdrain1 cap_cmim w=6.7u l=6.7u ; 62 fF, two units
+XGS1 gdrain1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=16 rfmode=1 pre_layout=0 ; twice the unit switch
 XGR1 vbank gdrain1 vss rhigh w=0.5u l=72u ; about 200 kOhm
 .ends band_bank

@@ -20,10 +20,10 @@ set contact_cover 50
 # One line per unit: capacitor, its side, switch, fingers, rows of fingers, drain
 # resistor, gate net, and the side of the unit that the resistor is placed on.
 set units {
-    {XC1 12.7 XS1 64 2 XR1 band1 right}
-    {XC0 9 XS0 32 2 XR0 band0 right}
-    {XG0 6 XGS0 12 1 XGR0 band0 left}
-    {XG1 8.5 XGS1 24 2 XGR1 band1 left}
+    {XC1 12 XS1 64 2 XR1 band1 right}
+    {XC0 8.5 XS0 32 2 XR0 band0 right}
+    {XG0 4.7 XGS0 16 1 XGR0 band0 left}
+    {XG1 6.7 XGS1 32 2 XGR1 band1 left}
 }
 
 # grids and heights in um

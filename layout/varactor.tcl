@@ -1,7 +1,7 @@
 # dubhe-tank tuning varactor layout
 
 # varactor units, as in cells/varactor.spice
-set units 181
+set units 172
 set rows 3
 set unit_w 4
 set unit_l 0.35
@@ -32,9 +32,9 @@ set cap_side 28.85
 
 # tuning feed and tank hold resistors
 set rt_w 1
-set rt_l 16
+set rt_l 12
 set rh_w 1
-set rh_l 12
+set rh_l 20
 
 # wiring sizes in um
 set ring 0.8
