@@ -1,38 +1,50 @@
 # Oscillator core, varactor and band bank
 
-The core is a common-source Colpitts stage (M1 with C1 from gate to source and C2 from source to vss) that shows a negative resistance at ind_gate. The series tank is the off-core 5 nH inductor, C_gate of the core on one side and the varactor with the band bank on ind_tune on the other. The figures below are schematic runs of `signoff sim` on scratch copies of the configuration, with the divider replaced by a 30 fF load.
+The core is a common-source Colpitts stage (M1 with C1 from gate to source and C2 from source to vss) that shows a negative resistance at ind_gate. The series tank is the off-core 5 nH inductor, C_gate of the core on one side and the varactor with the band bank on ind_tune on the other. The band bank has units on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node (ind_tune, and through the inductor ind_gate) to vgate.
 
-## Drain not at RF ground
+## Device models: the kit's RF mode
 
-The first cut fed the drain through 22 ohm with 0.94 pF to vss. At 2.75 GHz that node has about 60 ohm of impedance, so M1's drain swings and part of the negative resistance is lost in Cgd feedback. Re Za at ss_hot gave a negres ratio of 1.906 against the minimum of 2.
+Every MOS on the tank (M1, the core tail, the varactor units and the band switches) uses the kit's RF mode, `rfmode=1`. The kit's default quasi-static models leave out the gate, bulk, well and channel resistances, and one varactor unit then reads a Q in the thousands at 2.75 GHz. In RF mode the same unit reads Q 43 at 0.1 V falling to 6 at 1.1 V (w 2 um, l 0.35 um, `benches/cv.sp` at tt). The schematic sets `pre_layout=0`, because the kit's pre-layout fringe estimate (1.45 fF for each 2 um varactor unit) would count the drawn wiring twice once the block is extracted. The schematic carries the wire estimates of the top netlist instead, and the extracted blocks carry their own.
 
-Fix: the drain resistor is now 3 ohm (rppd 40u by 0.4u) and the decoupling capacitor 9.6 pF, 6 ohm at the carrier. The drain stays within 12 mV of vdd.
+In RF mode the kit scales the bulk and well resistance with ng/w, the inverse of one finger's width, so one device of many fingers gets the bulk resistance of a single finger. The schematic therefore draws parallel units with `m` on the kit's subcircuit (M1 is 80 units of two 4 um fingers, the varactor 172 units of one 4 um finger), which the model scales as parallel fingers. Magic extracts every finger as its own device, and signoff's extraction copies `rfmode=1 pre_layout=0` from the schematic onto each of them. The extracted netlists of the drawn blocks are then merged by `tools/merge_parallel.py`, which puts identical parallel fingers into one instance with `m`. Without the merge, the 750 RF-mode fingers of one macro made the zin bench take about 20 CPU minutes a corner instead of 15 s.
 
-## Source-node conductance limits C1 and C2
+A hand estimate agrees with the model on the well and disagrees on the channel. Fitting R = a + b L to the unit's series resistance at 1.1 V (1.1 kOhm at l 0.35 um and 1.9 kOhm at l 1 um, 2 um fingers) gives a = 0.66 kOhm, close to the model's rwello of 0.001 ng/w = 500 ohm, and b = 1.26 kOhm per um. A distributed accumulation layer of 1/(mu C_ox (V - V_fb)) = 5.9 kOhm a square, fed from both sides, gives only a fifth of that b. The model's channel term is taken as it is, and it is why the gate is 0.35 um and not 1 um (Q 1.7 at 1.1 V). At the top of the band the tank loss adds up by hand to 9.0 ohm (inductor 7.2, varactor 0.8, hold resistor 0.25, feed resistor 0.5, bank and capacitor series resistance 0.2), against 8.5 to 8.7 ohm from the extracted zin bench.
 
-With an ideal device, Re Za = -gm / (w^2 C1' C2) is largest for C1' = C2 at a given C_gate. In the kit the source node also carries gmb of M1 and the tail's drain capacitance, so a balanced split loses negative resistance. Runs with C1 28u/C2 32u and C1 26u/C2 36u dropped the ss_hot ratio to 1.94 and 2.01. C2 stays at 2.5 pF, large against the source-node conductance, and C_gate is set with C1.
+## Re-centring on real losses
 
-## Large-signal frequency shift
+With RF mode on the first cut's circuit, the worst negres ratio fell from 2.12 to 1.51 at ss_hot (schematic, kit's pre-layout estimate on), and the tank loss rose from 7.4 to 9 ohm to 10 to 14 ohm, almost all of it the 1 um varactor at high vtune. These attempts followed, each a run of `signoff sim signoff/dubhe_tank.toml zin --samples 0` at every corner, and transients of the binding codes at ss_hot_bcs and ff_hot_wcs.
 
-The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel. The varactor and Cgs see about 1.8 V peak to peak at ind_gate, and their average capacitance rises with swing. The shift is largest at code 0 and low vtune, where the varactor is the largest share of the tank.
-
-The first tune bench chose its code from the AC sweep and missed the band at tt by 80.7 MHz with a code that the transients do not support. The tune bench now runs every code at both tuning ends and takes the code with the largest transient margin, as a production trim would. The AC figures stay in the zin bench for negres, slope and band overlap.
-
-## Bank leverage at the bottom of the range
-
-At vtune 1.1 V the varactor is large and C_T approaches C_gate, so the bank moves the bottom of each code's range by about 1 % in total while it moves the top by about 7 %. The corner spread (ss_hot_bcs about 3 % high, ff_hot_wcs about 3 % low) cannot be traded code by code at the bottom. It must fit inside the range of one code, which depends on C_gate against the varactor. A larger C_gate widens the range but lowers negres as 1/C_gate^2.
-
-## Retuning attempts
-
-| Attempt | Change | Transient cover margin (MHz) | negres at ss_hot |
+| Attempt | Change | Worst negres (corner) | Band family |
 |---|---|---|---|
-| 1 | C1 26u (1.0 pF), C2 41u, tail 4.4 mA, M1 320u | tt -80.7 (code 3 from AC), ss_hot_bcs 8.9, ff_hot_wcs -30.0 | 2.094 |
-| 2 | M1 640u, C1 22u, varactor 370u | tt 118.6, ss_hot_bcs 60.4, ff_hot_wcs 8.4 | 2.051 |
-| 3 | C1 21u | tt 89.0, ss_cold 129.5, ss_hot 109.5, ss_hot_bcs 43.4, ff_hot_wcs 39.6 | 2.086 |
+| 1 | varactor l 0.35 um, 400 units of 2 um; schematic | 2.26 (ss_hot) | top of code 0 at ff_hot_wcs and bottom at ss_hot_bcs missed by about 90 MHz in transients |
+| 2 | C2 as a PMOS inversion capacitor to cut the capacitor corner spread; schematic | 2.21 (ss_hot) | the PMOS leaves inversion at the source's peaks at 1.08 V, and the large-signal shift at ss_hot_bcs fell from 5 % to 1.6 %, undoing the gain |
+| 3 | tail 4.6 mA of 8u/1u fingers, buffer 0.35 mA, hold resistor, biased off switches, gate-side band units; schematic | 2.04 to 2.23 (ss_hot) | codes move top and bottom together; ss_hot_bcs and ff_hot_wcs covered with 10 to 20 MHz |
+| 4 | the same on the extracted blocks | 2.28 (ss_hot) at 4.5 % lower frequencies | extraction added 0.23 pF on the varactor's gates and cut its C ratio from 2.28 to 2.04 |
+| 5 | varactor redrawn in 4 um fingers with painted rows (ratio 2.13 extracted), 172 units, smaller band units, feed 3 kOhm, hold 5 kOhm; extracted | 2.02 (ss_hot, code 3, vtune 0.1 V) | see the sign-off run |
 
-Attempt 2 doubled M1 at the same tail current. gm per mA rises and more of C1' comes from Cgs, which has no capacitor corner, so the spread between ss_hot_bcs and ff_hot_wcs fell from about 8 % to 5.5 %. The smaller varactor raised the band and the tuning ratio together, because C_T then follows the varactor more closely. Attempt 3 raised the band by 1 % to balance the margins of ss_hot_bcs (code 2) and ff_hot_wcs (code 0).
+Three limits meet here. The inductor's 7.2 ohm is 83 % of the loss at the top of the band, so only the active side can grow. Re Za is limited by M1's Cgd (0.36 pF for 640 um in RF mode) and the source-node conductance (gmb, gds and the tail, about 10 mS), and wider or longer M1 lost more than it gained (640 um against 400 to 1280 um, l 0.13 against 0.16 um). More current is capped by the supply-current row at 6 mA with three sigma. The tuning range needs a larger C_gate against C_T, which costs negres as 1/C_gate^2, and the capacitor corners move C_gate by 7 % between ss_hot_bcs and ff_hot_wcs.
 
-A variant of attempt 2 with the gate replica in the bias at the new density of M1 (16u) was also run. It lowered vgate and the tail's headroom, and negres at ss_hot fell to 2.034, so the replica stays at 8u. It now runs at twice M1's current density and lifts the source by about 30 mV.
+## Gate-side band units
+
+A unit on ind_tune moves the top of a band far more than the bottom, because near vtune 1.1 V the varactor is large and C_gate sets the frequency. The corner spread is mostly C_gate (cap_cmim at -10 % and +10 %), so it is largest at the bottom. Each band bit therefore switches one unit on ind_tune and one smaller unit on ind_gate, and every code moves the top and the bottom of its band by about the same ratio. The units on ind_gate cost negres, because they add to C_gate, so code 3 has the lowest ratio at every corner.
+
+## Tank DC node
+
+The first cut held the tank's DC node only through rg (50 kOhm) to vgate, and cb coupled vtune onto it almost one to one. A vtune ramp or step moved the gate's DC by up to 0.9 times the step and recovered in about 1.5 us. The hold resistor XRH (5 kOhm from ind_tune to vgate, with XCG holding vgate) returns the node in tens of nanoseconds. The vtune_ramp and vtune_step benches show it at every corner. The hold costs about 0.25 ohm of tank loss at the top of the band, and the feed and hold resistors with cb set the vtune pole (vtune_bw bench).
+
+## Off band switches
+
+The first cut held an off switch's drain at vdd through 50 kOhm, so the tank swing took it to 1.74 V at ff_hot_wcs. The drains now sit at 0.45 vdd (a divider of two rhigh resistors, 2.2 uA), and the stress bench reads at most the 1.32 V supply on any switch terminal pair.
+
+## Inversion mode, for the specification
+
+The specification asks for accumulation-mode varactors, and the circuit keeps them. Two project rows stay unmet with them: the unit's C ratio of at least 3 (varactor_ratio, 2.55 in RF mode against 3.31 quasi-static) and the band overlap of 1.0962 (band_overlap, about 1.09). The same unit (w 2 um, l 0.35 um, RF mode, tt, 2.75 GHz) biased into inversion, gate below the well, reads 9.9 fF at -1.2 V with Q 35, 7.7 fF at -0.45 V with Q 7 and 3.3 fF near 0 V with Q 47 (a C-V sweep of the unit in 0.15 V steps). A window from 0 to -1.2 V would give a ratio of 3.0 with Q 35 where the capacitance is largest, where accumulation gives Q 6 at 1.1 V. This is a recommendation for the specification: inversion needs the gate below the well by up to 1.2 V, so the gates must sit below vtune's range or the wells above it, and the C-V curve turns steeply near -0.45 V, where the swing would reach. The circuit is not changed.
+
+## Earlier failures
+
+The first cut fed the drain through 22 ohm with 0.94 pF to vss, about 60 ohm at 2.75 GHz, so M1's drain swung and Cgd fed part of the negative resistance back. The drain resistor is 4 ohm and the decoupling capacitor 21.6 pF.
+
+The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench runs every code at both tuning ends and takes the code with the largest transient margin, as a production trim would.
 
 ## Core layout
 
@@ -100,6 +112,6 @@ The first floorplan put C2 east of the tail, so C1's current reached C2 along th
 
 ## Open
 
-The gate swings from about 0 V to 1.85 V at tt (reported by the phase-noise bench). The peak gate-to-source and gate-to-drain voltages of M1 have not been checked against the kit's rating. The tail current could be cut with an amplitude loop, but none is built.
+The extraction is capacitance only. The band bank's vss return adds enough resistance to pull the code 3 unit's Q from 37 to 24 on the tuning side (a scratch run with resistance extracted), which no sign-off figure includes. The tail current could be cut with an amplitude loop, but none is built.
 
 The first flow ran `signoff extract` and then a project script that put every MOS of the extraction in RF mode, and named that netlist in the configuration's `extracted` key. signoff refused the key while the file did not exist, and the script refused the netlist, because signoff's extraction already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted finger. The script and the key were removed, and the block is signed off on signoff's own extraction (`signoff extract CONFIG CELL` writes it to `build/extracted/CELL.spice`).
