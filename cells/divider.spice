@@ -47,6 +47,14 @@ XMP7 clock_bar clock vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ; balanced edges
 XMN8 clk_out clock_bar vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; 50 fF in about 30 ps at ss
 XMP8 clk_out clock_bar vddd vddd sg13_lv_pmos w=12u l=0.13u ng=6 ; balanced edges
 
+* clock stop detector, reset high once the clock has rested low for about 2 ns
+XRS vddd stopped vss rhigh w=0.5u l=72u ; about 190 kOhm, trips 1.6 to 2.4 ns after the last clock edge, four periods of the lowest band
+XMN40 stopped clock vss vss sg13_lv_nmos w=1u l=0.13u ; empties stopped in two of the short first clock pulses at ss, which releases the reset early
+XMN41 running stopped vss vss sg13_lv_nmos w=0.5u l=0.13u ; sharpens the slow edge of stopped
+XMP41 running stopped vddd vddd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
+XMN42 reset running vss vss sg13_lv_nmos w=0.5u l=0.13u ; reset driver, load is three reset fingers
+XMP42 reset running vddd vddd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
+
 * first TSPC stage, toggles on the rising clock edge
 XMP10 first_p first_q vddd vddd sg13_lv_pmos w=2u l=0.13u ; data pull-up
 XMP11 first_a clock first_p vddd sg13_lv_pmos w=2u l=0.13u ; clock gate of the transparent-low stage
@@ -54,9 +62,10 @@ XMN10 first_a first_q vss vss sg13_lv_nmos w=1u l=0.13u ; data pull-down
 XMP12 first_b clock vddd vddd sg13_lv_pmos w=1.5u l=0.13u ; precharge
 XMN11 first_b first_a first_n vss sg13_lv_nmos w=2u l=0.13u ; evaluate
 XMN12 first_n clock vss vss sg13_lv_nmos w=2u l=0.13u ; evaluate clock
-XMP13 first_q first_b vddd vddd sg13_lv_pmos w=2u l=0.13u ; output pull-up
+XMP13 first_q first_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 ; output pull-up, widened from 2u to keep the q rise inside the short high clock phase at ss_hot_bcs with the reset finger on q
 XMN13 first_q clock first_m vss sg13_lv_nmos w=2u l=0.13u ; output clock
 XMN14 first_m first_b vss vss sg13_lv_nmos w=2u l=0.13u ; output pull-down
+XMN16 first_q reset vss vss sg13_lv_nmos w=2u l=0.13u ; holds q low while the clock is stopped, a third finger beside MN13 so it adds no q diffusion
 XMN15 first_out first_q vss vss sg13_lv_nmos w=1u l=0.13u ; isolates the dynamic output
 XMP15 first_out first_q vddd vddd sg13_lv_pmos w=2u l=0.13u ; balanced edges
 
@@ -70,6 +79,7 @@ XMN22 second_n first_out vss vss sg13_lv_nmos w=1u l=0.13u ; evaluate clock
 XMP23 second_q second_b vddd vddd sg13_lv_pmos w=1u l=0.13u ; output pull-up
 XMN23 second_q first_out second_m vss sg13_lv_nmos w=1u l=0.13u ; output clock
 XMN24 second_m second_b vss vss sg13_lv_nmos w=1u l=0.13u ; output pull-down
+XMN26 second_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds b low, because first_out rests high and only b floats then
 XMN25 second_out second_q vss vss sg13_lv_nmos w=0.5u l=0.13u ; isolates the dynamic output
 XMP25 second_out second_q vddd vddd sg13_lv_pmos w=1u l=0.13u ; balanced edges
 
@@ -83,6 +93,7 @@ XMN32 third_n second_out vss vss sg13_lv_nmos w=1u l=0.13u ; evaluate clock
 XMP33 third_q third_b vddd vddd sg13_lv_pmos w=1u l=0.13u ; output pull-up
 XMN33 third_q second_out third_m vss sg13_lv_nmos w=1u l=0.13u ; output clock
 XMN34 third_m third_b vss vss sg13_lv_nmos w=1u l=0.13u ; output pull-down
+XMN37 third_q reset vss vss sg13_lv_nmos w=1u l=0.13u ; holds q low as in the first stage
 
 * div8 driver
 XMN35 third_out third_q vss vss sg13_lv_nmos w=0.5u l=0.13u ; isolates the dynamic output
