@@ -6,13 +6,16 @@ if {[file exists divider.mag]} {file delete divider.mag}
 load divider
 
 # Set the stripe grid and the heights, in um. NMOS sit below four Metal2 tracks and
-# PMOS above them. Gates reach the tracks on Metal1 and drains on Metal3.
+# PMOS above them. Gates reach the tracks on Metal1 and drains on Metal3. From the
+# stop detector on, the PMOS row is raised to make room for a fifth track, the reset.
 set pitch 0.51
 set ntop 2.9
 set track0 [expr {$ntop + 0.63}]
 set pbot [expr {$track0 + 3 * 0.52 + 0.63}]
+set front_pbot $pbot
+set step [expr {35 * $pitch}]
 set left [expr {-2 * $pitch - 0.5}]
-set right [expr {67 * $pitch + 0.5}]
+set right [expr {76 * $pitch + 0.5}]
 set mosopts {l 0.13 guard 0 viasrc 0 viadrn 0 viagate 0}
 
 # Define the drawing helpers
@@ -25,7 +28,12 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc slot {index} {return [expr {$index * $::pitch}]}
 
-proc track {index} {return [expr {$::track0 + 0.52 * $index}]}
+# Keep the reset track 0.3 um further from the q tracks than the grid, because its
+# coupling loads every q.
+proc track {index} {
+    if {$index == 4} {return [expr {$::track0 + 0.52 * 4 + 0.3}]}
+    return [expr {$::track0 + 0.52 * $index}]
+}
 
 # Paint a 0.2 um via for each layer in vias, centred on x y.
 proc via {x y vias} {
@@ -77,13 +85,13 @@ proc mos {row name first w nets gates} {
         if {$net in {vss vddd}} {
             tie $row $xs $w
         } elseif {$net ne "-"} {
-            lappend ::drains($net) [list $row $xs]
+            lappend ::drains($net) [list $row $xs $pbot]
         }
         incr index
     }
     set index $first
     foreach net $gates {
-        if {$net ne "-"} {lappend ::gates($net) [list $row [expr {[slot $index] + $pitch / 2.0}]]}
+        if {$net ne "-"} {lappend ::gates($net) [list $row [expr {[slot $index] + $pitch / 2.0}] $pbot]}
         incr index
     }
 }
@@ -97,9 +105,10 @@ proc tie {row x w} {
     }
 }
 
-# Lift a drain stripe to Metal3 and run it to the track at height y.
-proc drain {row x y} {
-    global ntop pbot
+# Lift a drain stripe to Metal3 and run it to the track at height y. pbot is the
+# PMOS row's bottom where the stripe sits.
+proc drain {row x y pbot} {
+    global ntop
     if {$row eq "n"} {
         via $x [expr {$ntop - 0.22}] {via1 via2}
         vline m2 $x [expr {$ntop - 0.37}] [expr {$ntop + 0.2}]
@@ -113,11 +122,11 @@ proc drain {row x y} {
 }
 
 # Run a gate contact to the track at height y on Metal1.
-proc gate {row x y} {
+proc gate {row x y pbot} {
     if {$row eq "n"} {
         vline m1 $x [expr {$::ntop + 0.14}] [expr {$y + 0.15}]
     } else {
-        vline m1 $x [expr {$y - 0.15}] [expr {$::pbot - 0.14}]
+        vline m1 $x [expr {$y - 0.15}] [expr {$pbot - 0.14}]
     }
     via $x $y via1
 }
@@ -128,15 +137,15 @@ proc route {net index {extra {}}} {
     set xs $extra
     if {[info exists ::drains($net)]} {
         foreach pin $::drains($net) {
-            lassign $pin row x
-            drain $row $x $y
+            lassign $pin row x base
+            drain $row $x $y $base
             lappend xs $x
         }
     }
     if {[info exists ::gates($net)]} {
         foreach pin $::gates($net) {
-            lassign $pin row x
-            gate $row $x $y
+            lassign $pin row x base
+            gate $row $x $y $base
             lappend xs $x
         }
     }
@@ -151,14 +160,22 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-# Draw the rails with their substrate and well ties
+# Draw the rails with their substrate and well ties, the vddd rail in two parts
+# joined at the step
+proc nrail {pbot x1 x2} {
+    rect nwell $x1 [expr {$pbot - 0.45}] $x2 [expr {$pbot + 3.2}]
+    rect m1 $x1 [expr {$pbot + 2.4}] $x2 [expr {$pbot + 2.9}]
+    rect nsubdiff [expr {$x1 + 0.3}] [expr {$pbot + 2.5}] [expr {$x2 - 0.3}] [expr {$pbot + 2.8}]
+    rect nsc [expr {$x1 + 0.37}] [expr {$pbot + 2.57}] [expr {$x2 - 0.37}] [expr {$pbot + 2.73}]
+}
+
+set raised [expr {$pbot + 0.52 + 0.3}]
 rect m1 $left 0 $right 0.5
 rect psubdiff [expr {$left + 0.1}] 0.1 [expr {$right - 0.1}] 0.4
 rect psc [expr {$left + 0.17}] 0.17 [expr {$right - 0.17}] 0.33
-rect nwell $left [expr {$pbot - 0.45}] $right [expr {$pbot + 3.2}]
-rect m1 $left [expr {$pbot + 2.4}] $right [expr {$pbot + 2.9}]
-rect nsubdiff [expr {$left + 0.3}] [expr {$pbot + 2.5}] [expr {$right - 0.3}] [expr {$pbot + 2.8}]
-rect nsc [expr {$left + 0.37}] [expr {$pbot + 2.57}] [expr {$right - 0.37}] [expr {$pbot + 2.73}]
+nrail $pbot $left $step
+nrail $raised $step $right
+rect m1 [expr {$step - 0.3}] [expr {$pbot + 2.4}] [expr {$step + 0.3}] [expr {$raised + 2.9}]
 
 # Place the input stage, boost, offset stage and the two gain inverters
 mos n input_mn 0 2 {vss amplified vss} {input}
@@ -183,29 +200,51 @@ mos p MP7 25 2 {vddd clock_bar vddd} {clock}
 mos n MN8 28 2 {vss clk_out vss clk_out} {clock_bar}
 mos p MP8 28 2 {vddd clk_out vddd clk_out vddd clk_out vddd} {clock_bar}
 
+# Place the clock stop detector and its reset driver, under the raised PMOS row
+set pbot $raised
+mos n MN40 35 1 {vss stopped} {clock}
+mos n MN41 37 0.5 {vss running} {stopped}
+mos p MP41 37 1 {vddd running} {stopped}
+mos n MN42 39 0.5 {vss reset} {running}
+mos p MP42 39 1 {vddd reset} {running}
+
 # Place one TSPC stage from slot first. Its clock, data and output tracks alternate so
-# that the output continues on the next stage's clock track.
-proc tspc {stage first clock out wide narrow nmos_out pmos_latch pmos_out} {
+# that the output continues on the next stage's clock track. The reset NMOS is one
+# more finger, beside the q drain for a stage that holds q and beside the output NMOS
+# for one that holds b. A stage given a pull-up width draws that PMOS as two fingers.
+proc tspc {stage first clock out held wide narrow nmos_out pmos_latch pmos_out {pullup 0}} {
     set q ${stage}_q
     set a ${stage}_a
     set b ${stage}_b
     mos p ${stage}_pa $first $wide [list vddd - $a] [list $q $clock]
     mos p ${stage}_pb [expr {$first + 3}] $pmos_latch [list vddd $b] [list $clock]
-    mos p ${stage}_pq [expr {$first + 5}] $wide [list vddd $q] [list $b]
-    mos p ${stage}_pout [expr {$first + 7}] $pmos_out [list vddd $out] [list $q]
+    if {$pullup > 0} {
+        mos p ${stage}_pq [expr {$first + 5}] [expr {$pullup / 2.0}] [list vddd $q vddd] [list $b]
+    } else {
+        mos p ${stage}_pq [expr {$first + 5}] $wide [list vddd $q] [list $b]
+    }
+
+    # Keep the output PMOS gate off the column of a reset gate below it
+    set outslot [expr {$held eq "q" ? $first + 8 : $first + 7}]
+    mos p ${stage}_pout $outslot $pmos_out [list vddd $out] [list $q]
     mos n ${stage}_na $first $narrow [list vss $a] [list $q]
     mos n ${stage}_nb [expr {$first + 2}] $wide [list $b - vss] [list $a $clock]
-    mos n ${stage}_nq [expr {$first + 5}] $wide [list vss - $q] [list $b $clock]
-    mos n ${stage}_nout [expr {$first + 8}] $nmos_out [list $out vss] [list $q]
+    if {$held eq "q"} {
+        mos n ${stage}_nq [expr {$first + 5}] $wide [list vss - $q vss] [list $b $clock reset]
+        mos n ${stage}_nout [expr {$first + 9}] $nmos_out [list $out vss] [list $q]
+    } else {
+        mos n ${stage}_nq [expr {$first + 5}] $wide [list vss - $q] [list $b $clock]
+        mos n ${stage}_nout [expr {$first + 8}] $nmos_out [list $out vss $b] [list $q reset]
+    }
 }
 
-tspc first 35 clock first_out 2 1 1 1.5 2
-tspc second 45 first_out second_out 1 0.5 0.5 1 1
-tspc third 55 second_out third_out 1 0.5 0.5 1 1
+tspc first 41 clock first_out q 2 1 1 1.5 2 3
+tspc second 52 first_out second_out b 1 0.5 0.5 1 1
+tspc third 63 second_out third_out q 1 0.5 0.5 1 1
 
 # Place the div8 driver
-mos n MN36 65 2 {vss div8} {third_out}
-mos p MP36 65 2 {vddd div8 vddd} {third_out}
+mos n MN36 74 2 {vss div8} {third_out}
+mos p MP36 74 2 {vddd div8 vddd} {third_out}
 
 # Route the channel tracks
 route input 0 [list [slot -2]]
@@ -223,7 +262,7 @@ route clock_bar 1
 route first_b 1
 route second_b 1
 route third_b 1
-route div8 1 [list [slot 67]]
+route div8 1 [list [slot 76]]
 route squared 2
 route clk_out 2
 route first_a 2
@@ -233,6 +272,21 @@ route boosted 3
 route first_q 3
 route second_q 3
 route third_q 3
+route running 2
+route stopped 3
+route reset 4
+
+# Lift a resistor's top terminal at x to Metal4 and run it up to the vddd rail.
+proc rail {x top} {
+    set rail [expr {$::pbot + 2.65}]
+    via $x $top {via2 via3}
+    pad m2 $x $top
+    pad m3 $x $top
+    vline m4 $x [expr {$top - 0.15}] [expr {$rail + 0.15}]
+    via $x $rail {via1 via2 via3}
+    pad m2 $x $rail
+    pad m3 $x $rail
+}
 
 # Place a feedback or bias resistor below the rails, its guard ring top at -0.6 and
 # tied to vss. It returns the heights of its top and bottom terminals.
@@ -301,22 +355,35 @@ for {set index 0} {$index < 6} {incr index} {
     hline m2 $link $previous $x
     set previous $x
 }
-via $x $top {via2 via3}
-pad m2 $x $top
-pad m3 $x $top
-set rail [expr {$pbot + 2.1}]
-vline m4 $x [expr {$top - 0.15}] [expr {$rail + 0.15}]
-via $x $rail {via1 via2 via3}
-pad m2 $x $rail
-pad m3 $x $rail
+rail $x $top
+
+# Split the 72 um detector resistor the same way, stopped at the first top and vddd
+# at the last. Its stopped end reaches the detector drain on Metal3 below the rail.
+set first_x [expr {$x + 2.22}]
+for {set index 0} {$index < 4} {incr index} {
+    set x [expr {$first_x + 2.22 * $index}]
+    lassign [resistor stop_rs$index $x 18] top bottom
+    if {$index > 0} {
+        set link [expr {$index % 2 ? $bottom : $top}]
+        hline m2 $link $previous $x
+    }
+    set previous $x
+}
+rail $x $top
+set lane -0.8
+via $first_x $top via2
+pad m2 $first_x $top
+vline m3 $first_x [expr {$top - 0.15}] [expr {$lane + 0.13}]
+hline m3 $lane [slot 36] $first_x
+vline m3 [slot 36] [expr {$lane - 0.13}] [expr {$ntop - 0.3}]
 
 # Label the ports
 rect m6 -7.62 3.6 -5.62 5.6
 pin buf_out m6 -6.62 4.6 1
 pin en m2 [slot 20] [track 0] 2
 pin clk_out m2 [slot 31] [track 2] 3
-pin div8 m2 [slot 66.5] [track 1] 4
-pin vddd m1 [expr {$left + 0.5}] [expr {$pbot + 2.45}] 5
+pin div8 m2 [slot 75.5] [track 1] 4
+pin vddd m1 [expr {$left + 0.5}] [expr {$front_pbot + 2.45}] 5
 pin vss m1 [expr {$left + 0.5}] 0.45 6
 
 # Write the cell views and the GDS
