@@ -27,16 +27,18 @@ Cdiv_high div8_high 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save clk_low div8_low clk_high div8_high vddd
+save clk_low div8_low clk_high div8_high vddd xlow.restored xhigh.restored
 tran 10p 300n 0 20p
 
-* write each copy under the same column names
+* write each copy under the same column names, front being the offset pair's output
 let clk_out = v(clk_low)
 let div8 = v(div8_low)
 let supply = v(vddd)
-wrdata dead_low.txt clk_out div8 supply
+let front = v(xlow.restored)
+wrdata dead_low.txt clk_out div8 supply front
 let clk_out = v(clk_high)
 let div8 = v(div8_high)
-wrdata dead_high.txt clk_out div8 supply
+let front = v(xhigh.restored)
+wrdata dead_high.txt clk_out div8 supply front
 .endc
 .end

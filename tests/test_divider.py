@@ -125,12 +125,22 @@ class DeadInputTest(unittest.TestCase):
             divider.dead_figures(self.t[short], np.zeros(short.sum()), np.zeros(short.sum()),
                                  self.supply[short])
 
+    def test_front_end_distance_from_either_rail(self):
+        cases = ((VDD - 0.104, 104.0), (0.02, 20.0), (VDD / 2, VDD / 2 * 1e3))
+        for level, expected_mv in cases:
+            with self.subTest(level=level):
+                front = np.where(self.t < 150e-9, 0.0, level)
+                distance = divider.rest_distance(self.t, front, self.supply)
+                self.assertAlmostEqual(distance * 1e3, expected_mv, places=6)
+
     def test_worst_of_both_runs_in_either_order(self):
         quiet = {"time": self.t, "clk_out": np.full_like(self.t, 0.01),
-                 "div8": np.zeros_like(self.t), "supply": self.supply}
+                 "div8": np.zeros_like(self.t), "supply": self.supply,
+                 "front": np.full_like(self.t, VDD - 0.25)}
         busy_div = square(self.t, 100e6)
         busy = {"time": self.t, "clk_out": np.full_like(self.t, VDD - 0.06),
-                "div8": busy_div, "supply": self.supply}
+                "div8": busy_div, "supply": self.supply,
+                "front": np.full_like(self.t, VDD - 0.1)}
         expected_edges = int(np.count_nonzero(
             divider.rising_crossings(self.t, busy_div, VDD / 2, 0.2 * VDD) >= 50e-9))
         with tempfile.TemporaryDirectory() as folder:
@@ -144,6 +154,17 @@ class DeadInputTest(unittest.TestCase):
                     self.assertEqual(values["div8_edges"], expected_edges)
                     self.assertGreater(expected_edges, 20)
                     self.assertAlmostEqual(values["clk_rest_offset_mv"], 60.0, places=3)
+                    self.assertAlmostEqual(values["front_rest_offset_mv"], 250.0, places=3)
+
+    def test_missing_front_column_fails(self):
+        run = {"time": self.t, "clk_out": np.zeros_like(self.t),
+               "div8": np.zeros_like(self.t), "supply": self.supply}
+        with tempfile.TemporaryDirectory() as folder:
+            write_columns(Path(folder) / "dead_low.txt", run)
+            write_columns(Path(folder) / "dead_high.txt", run)
+            code, text = run_cli(["--dir", folder, "dead"])
+            self.assertNotEqual(code, 0)
+            self.assertEqual(text, "")
 
 
 class SelfBiasTest(unittest.TestCase):

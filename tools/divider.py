@@ -72,27 +72,31 @@ def divide_ratio(t, source, divided, supply, t_settle, tolerance=0.01, min_perio
 
 # Dead input
 
+def rest_distance(t, level, supply, rest_window=100e-9):
+    """Largest distance of level from the nearer rail over the last rest_window of the run."""
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(level, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    rest = t >= t[-1] - rest_window
+    distance = np.minimum(np.abs(level[rest]), np.abs(supply[rest] - level[rest]))
+    return float(np.max(distance))
+
+
 def dead_figures(t, clock, divided, supply, t_count=50e-9, rest_window=100e-9):
     """Divided rising edges after t_count, and the clock's largest distance from a rail.
 
     The distance is taken at every sample of the last rest_window of the run.
     """
     t = np.asarray(t, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    supply = np.asarray(supply, dtype=float)
     if t[-1] < t_count + rest_window:
         raise MeasureError(f"the run ends at {t[-1] * 1e9:g} ns, "
                            f"{(t_count + rest_window) * 1e9:g} ns needed")
-    vdd = _supply_level(t, supply, t_count, t[-1])
+    vdd = _supply_level(t, np.asarray(supply, dtype=float), t_count, t[-1])
 
     # Count divided edges once the supply is up
     edges = rising_crossings(t, divided, 0.5 * vdd, 0.2 * vdd)
     count = int(np.count_nonzero(edges >= t_count))
-
-    # Measure the clock's distance from the nearer rail
-    rest = t >= t[-1] - rest_window
-    distance = np.minimum(np.abs(clock[rest]), np.abs(supply[rest] - clock[rest]))
-    return count, float(np.max(distance))
+    return count, rest_distance(t, clock, supply, rest_window)
 
 
 # Self-bias start-up and loop
@@ -170,18 +174,22 @@ def _speed_command(args):
 
 
 def _dead_command(args):
-    worst_edges, worst_offset = None, None
+    worst_edges, worst_offset, worst_front = None, None, None
     for path in args.files:
         progress(f"reading {path}")
         data = read_wrdata(path)
-        edges, offset = dead_figures(scale(data), column(data, args.clock),
-                                     column(data, args.divided), column(data, args.supply),
-                                     args.t_count, args.rest_window)
-        progress(f"{path}: {edges} divided edges, clock {offset * 1e3:.2f} mV from a rail")
+        t, supply = scale(data), column(data, args.supply)
+        edges, offset = dead_figures(t, column(data, args.clock), column(data, args.divided),
+                                     supply, args.t_count, args.rest_window)
+        front = rest_distance(t, column(data, args.front), supply, args.rest_window)
+        progress(f"{path}: {edges} divided edges, clock {offset * 1e3:.2f} mV and "
+                 f"front end {front * 1e3:.2f} mV from a rail")
         worst_edges = edges if worst_edges is None else max(worst_edges, edges)
         worst_offset = offset if worst_offset is None else max(worst_offset, offset)
+        worst_front = front if worst_front is None else max(worst_front, front)
     print(f"div8_edges = {worst_edges}")
     print(f"clk_rest_offset_mv = {worst_offset * 1e3:.4f}")
+    print(f"front_rest_offset_mv = {worst_front * 1e3:.3f}")
 
 
 def _selfbias_command(args):
@@ -227,6 +235,7 @@ def main(argv=None):
     dead.add_argument("--clock", default="clk_out")
     dead.add_argument("--divided", default="div8")
     dead.add_argument("--supply", default="supply")
+    dead.add_argument("--front", default="front", help="output of the offset pair")
     dead.add_argument("--t-count", type=float, default=50e-9, help="in s")
     dead.add_argument("--rest-window", type=float, default=100e-9, help="in s")
     dead.set_defaults(handler=_dead_command)
