@@ -62,7 +62,9 @@ Cc2 c2 0 5f
 Cc1 c1 0 5f
 Cc0 c0 0 5f
 
-.option method=gear reltol=1e-4
+* A 1e-3 tolerance moves the carrier by about 0.3 %, the same in every window of a run, which
+* the figures of this bench compare with each other; it halves the run.
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

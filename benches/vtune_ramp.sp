@@ -26,7 +26,9 @@ Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f
 
-.option method=gear reltol=1e-4
+* A 1e-3 tolerance moves the carrier by about 0.3 %, the same in every window of a run, which
+* the figures of this bench compare with each other; it halves the run.
+.option method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,7 @@
 """Tuning range, start-up, buffer swing and divide ratio of the covering code."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,6 +11,9 @@ import spice_run  # noqa: E402
 import tank  # noqa: E402
 
 T_ENABLE = 2e-9
+
+# ngspice runs at once, each on one thread in its own folder
+WORKERS = 4
 
 
 def progress(message):
@@ -51,6 +55,13 @@ def transient(code, volts, vddd):
     return figures
 
 
+def transients(points, vddd):
+    """Figures of several (code, vtune) transients, run side by side, keyed by point."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        figures = pool.map(lambda point: transient(point[0], point[1], vddd), points)
+        return dict(zip(points, figures))
+
+
 def best_code(ends):
     """Code whose transient ends cover the band with the largest margin.
 
@@ -74,11 +85,10 @@ def main():
     progress(f"AC predicts code {code} with {margin:.1f} MHz margin")
 
     # Run every code at both tuning ends, since the large-signal shift differs by code
-    results = {}
+    results = transients([(code, volts) for code in range(4) for volts in (top_volts, bottom_volts)],
+                         vddd)
     ends = {}
     for code in range(4):
-        for volts in (top_volts, bottom_volts):
-            results[(code, volts)] = transient(code, volts, vddd)
         top, bottom = (results[(code, volts)].get("f_mhz") for volts in (top_volts, bottom_volts))
         ends[code] = None if top is None or bottom is None else (top * 1e6, bottom * 1e6)
     try:
@@ -89,8 +99,7 @@ def main():
     progress(f"code {code} covers best in the transients, {margin:.1f} MHz margin at the ends")
 
     # Fill in the middle tuning steps of that code
-    for volts in tank.VTUNE_STEPS[1:-1]:
-        results[(code, volts)] = transient(code, volts, vddd)
+    results.update(transients([(code, volts) for volts in tank.VTUNE_STEPS[1:-1]], vddd))
     chosen = {volts: results[(code, volts)] for volts in tank.VTUNE_STEPS}
 
     # Print each run's own figures, then the band margin once every run has a frequency

@@ -28,19 +28,19 @@ You run it at one corner with `signoff sim CONFIG pnoise --corner tt`. It takes 
 | q_loaded, noise_factor_db, ps_uw | Leeson inputs |
 | tank_thermal_ratio, rppd_thermal_ratio, rhigh_thermal_ratio | noise checks against 4kTR |
 
-## Results on the schematic
+## Results on the extracted core
 
-These runs used the schematic cells with a simplified load in place of the TSPC divider. Rerun them with the full divider before you quote them.
+These figures are from the pnoise bench in the sign-off run of `signoff/dubhe_tank.toml` (`.ci/run`), with every drawn block extracted and in the kit's RF mode. Every one is an estimate.
 
-| Corner | pn_1mhz_dbc | Leeson | FM | Q | F (dB) | Ps (uW) | Kvco (MHz/V) | Code |
+| Corner | pn_1mhz_dbc | Leeson | FM | Q | F (dB) | Ps (uW) | Kvco (MHz/V) | Code, vtune |
 |---|---|---|---|---|---|---|---|---|
-| tt | -111.9 | -124.9 | -112.1 | 12.6 | 4.8 | 909 | -582 | 0 |
-| ss_cold | -112.0 | -124.8 | -112.2 | 12.4 | 4.4 | 715 | -604 | 0 |
-| ss_hot | -110.8 | -123.4 | -111.1 | 12.2 | 4.1 | 702 | -577 | 0 |
-| ss_hot_bcs | -113.8 | -123.6 | -114.3 | 12.3 | 4.7 | 845 | -437 | 2 |
-| ff_hot_wcs | -111.3 | -124.0 | -111.6 | 12.2 | 4.3 | 847 | -539 | 0 |
+| tt | -109.7 | -122.8 | -110.0 | 10.6 | 4.0 | 669 | -497 | 0, 0.714 V |
+| ss_cold | -112.2 | -123.0 | -112.6 | 10.8 | 3.9 | 560 | -500 | 0, 0.660 V |
+| ss_hot | -111.0 | -121.4 | -111.5 | 10.6 | 3.5 | 523 | -462 | 0, 0.585 V |
+| ss_hot_bcs | -112.6 | -122.3 | -113.1 | 11.0 | 3.7 | 614 | -388 | 3, 0.618 V |
+| ff_hot_wcs | -109.1 | -122.0 | -109.3 | 10.8 | 3.7 | 606 | -437 | 0, 0.543 V |
 
-The FM term sets the total at every corner. About 90% of S_v comes from the varactor feed resistor rt (about 2 kOhm of rppd), about 4% from the 100 ohm tuning source of the bench and about 3% from rg. At the carrier, M1 gives about 64% of the active-side noise and the tail device about 33%.
+The FM term sets the total at every corner. The 3 kOhm varactor feed resistor gives 40 to 76 % of S_v. At tt and ff_hot_wcs, the two worst corners, another 32 to 46 % comes from three devices of the bias block, whose noise on vgate reaches the varactor gates through the hold resistor and cb (the extraction renumbers the devices, so the log names them x1, x10 and x19). At the carrier M1 gives about 60 % of the active side's noise and the tail about 25 %. The loaded Q is near 10.7, below the inductor's 12, because the varactor and the resistors add about 1.5 ohm to its 7.2 ohm.
 
 ## Limits of the method
 
