@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan added five cases. The table keeps every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` on the schematic (kind models). Every figure is from the schematic, because the core is not drawn yet.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (RUN_NAME), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
 
 Findings of the first review
 ----------------------------
@@ -20,49 +20,49 @@ Findings of the first review
      - The varactor gate sat at vgate through the inductor, so its window was all depletion and inversion, and f was not monotonic in vtune.
      - blocker
      - cap_cmim DC block cb (29 pF) between ind_tune and the varactor gates, gates fed from vtune through rt, drain, source and well on vss.
-     - The cv bench sweeps one varactor unit (2 um by 1 um) at every corner. Its capacitance rises at every 50 mV step from 0.1 to 1.1 V (rows varactor_monotonic and varactor_ratio, ratio 3.31 to 3.42). tune prints a negative cover margin for a code whose frequency does not fall at every vtune step.
+     - The cv bench sweeps one varactor unit (2 um by 1 um) at every corner. Its capacitance rises at every 50 mV step from 0.1 to 1.1 V (row varactor_monotonic). In the kit's RF mode the unit's ratio is 2.51 to 2.55, so the project row varactor_ratio (at least 3) is unmet and pending (finding A). tune prints a negative cover margin for a code whose frequency does not fall at every vtune step.
      - fixed
    * - 2
      - Thermal noise of rg and the vgate source reached the varactor through the inductor, and the estimate counted only the tuning resistor.
      - blocker
      - The DC block isolates the varactor. pnoise adds the FM from every baseband source across the varactor (gate minus well) and prints it as its own term.
-     - pnoise at every corner prints pn_leeson_dbc and pn_fm_dbc beside pn_1mhz_dbc. The planted fault rt_oversized (rt drawn ten times too long) moves pn_1mhz_dbc to -102.8 dBc/Hz at tt and fails phase_noise.
+     - pnoise at every corner prints pn_leeson_dbc and pn_fm_dbc beside pn_1mhz_dbc. The planted fault rt_oversized (rt drawn six times too long, in the schematic and the layout) fails phase_noise in ``signoff run``.
      - fixed
    * - 3
      - en pulled vgate low, so start-up waited for the bias RC and took 100 to 175 ns.
      - blocker
      - en switches only the core and buffer tails. vgate, the replica and the varactor bias stay settled.
-     - tune startup_ns at every corner (at most 29.5 ns, at ss_hot). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (0.015 MHz worst).
+     - tune startup_ns at every corner (at most 47.3 ns, at ff_hot_wcs). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (DRIFT worst).
      - fixed
    * - 4
      - Benches could pass a circuit that never oscillated.
      - major
      - Transients start from the DC operating point with en low. Start-up is taken on the envelope, and f, swing, ratio and current only after it settles. A run that never settles prints nothing.
-     - The planted fault grounded_source (M1's source on vss) fails startup in ``signoff run``. tune prints no figure when no code settles.
+     - The planted fault hold_to_vss (the varactor's hold pin on vss, which pulls M1's gate near vss) fails startup in ``signoff run``. tune prints no figure when no code settles.
      - fixed
    * - 5
      - The DC-coupled follower clipped at ss_cold and M1 went into triode.
      - major
-     - The follower is AC-coupled from ind_gate and its gate is biased at vdd. M1's drain feed is 3 ohm.
-     - tune buf_vpp_mv at every corner (670 mV worst, ss_cold). The headroom bench, run once at each corner with ``signoff sim``, prints the cycle minimum of V_DS - V_DSAT. M1, the follower and the buffer tail still leave saturation at the swing peaks (doc/notes/bias.md).
+     - The follower is AC-coupled from ind_gate and its gate is biased at vdd. M1's drain feed is 4 ohm with 21.6 pF.
+     - tune buf_vpp_mv at every corner (679 mV worst, ss_hot). The headroom bench, run once at each corner with ``signoff sim``, prints the cycle minimum of V_DS - V_DSAT. M1, the follower and the buffer tail still leave saturation at the swing peaks (doc/notes/bias.md).
      - fixed, with the headroom figures recorded
    * - 6
      - Re Za over tank loss fell to about 1.6 at ss_hot at the top of the band.
      - major
-     - M1 at 640 um and 4.2 mA (gm about 60 mS), C_gate set by C1 against the tuning range, drain at RF ground.
-     - zin at every corner, every code (2.116 worst, ss_hot). negres_mismatch with 8 samples at tt (2.275 worst).
+     - M1 at 640 um and 4.8 mA (gm about 60 mS), C_gate set by C1 against the tuning range, drain at RF ground. Finding A re-centred it on real losses.
+     - zin at every corner, every code (2.024 worst, ss_hot, extracted and in RF mode). negres_mismatch with 8 samples at tt (2.187 worst).
      - fixed
    * - 7
      - The corners paired slow transistors with slow passives only, so the true frequency extremes were never run.
      - major
      - Five corners, with ss_hot_bcs and ff_hot_wcs. The divider is sized for 3.3 GHz.
-     - tune at ss_hot_bcs (code 2, margin 40.9 MHz) and ff_hot_wcs (code 0, margin 41.6 MHz). The other crossings have not been run.
-     - fixed; crossings pending
+     - tune at ss_hot_bcs (code 3, margin 13.9 MHz) and ff_hot_wcs (code 0, margin 6.8 MHz). The other crossings were run once with ``make crossings`` (doc/crossings.md).
+     - fixed
    * - 8
      - The cascode mirror could not reach vgate at 1.08 V, so vgate followed vdd.
      - major
      - vgate comes from a replica fed by a plain PMOS output. Every mirror device should keep 50 mV out of triode at ss_cold.
-     - The headroom bench at ss_cold: mirror units and the buffer cascode keep 83 to 240 mV. M31, which feeds the replica, is 98 mV inside triode. push at every corner gives 2.7 to 25 MHz/V.
+     - The headroom bench at ss_cold (first cut, schematic): mirror units and the buffer cascode keep 83 to 240 mV. M31, which feeds the replica, is 98 mV inside triode. push at every corner gives 1.6 to 11.6 MHz/V.
      - open for M31 (pending)
    * - 9
      - The counter's done handshake needed div8, so a dead oscillator kept the last result.
@@ -74,7 +74,7 @@ Findings of the first review
      - The CI time had no arithmetic behind it.
      - major
      - Biases stay on while disabled, so runs are short.
-     - The README records the CPU time of every bench at ss_cold (tune 334 s, the longest) and of the whole sign-off run (92 CPU-minutes, 15.7 minutes on 8 cores). tune now runs 11 transients, because it chooses its code from transients.
+     - The README records the time of the whole CI run and of each configuration's sign-off, from the CI log (finding G). With the RF-mode, extracted core every transient costs several times more than on the first cut's schematic.
      - recorded
 
 Cases of the second review
@@ -93,14 +93,14 @@ Cases of the second review
    * - 1
      - The plan's rule for rt put the pole at vtune near 145 kHz, inside a PLL's loop bandwidth, and no row saw it.
      - major
-     - rt is 2 kOhm of rppd, and the project row vtune_bandwidth asks 2 MHz or more from the vtune pin to the varactor gates.
-     - vtune_bw at every corner, lightest and heaviest code at both tuning ends (11.4 MHz worst, ff_hot_wcs).
+     - rt is 3 kOhm of rppd, and the project row vtune_bandwidth asks 2 MHz or more from the vtune pin to the varactor gates.
+     - vtune_bw at every corner, lightest and heaviest code at both tuning ends (2.25 MHz worst, ss_cold; the hold resistor of finding B makes cb load the gates).
      - fixed
    * - 2
      - With no oscillation the divider clock rested at mid-rail, so a TSPC stage could free-run and make div8 from a dead tank.
      - major
-     - An offset self-biased stage rests below the next threshold, and an en-gated NAND holds the clock low while en is low.
-     - deadtank at every corner, en low and en high: div8_edges 0 and clk_rest_offset_mv 0.005 mV worst.
+     - An offset self-biased stage rests below the next threshold, an en-gated NAND holds the clock low while en is low, and a static reset drives every TSPC stage to a rail once the clock stops (the drawn divider free-ran without it).
+     - deadtank at every corner, en low and en high, and over 8 mismatch samples at every corner: div8_edges 0 and clk_rest_offset_mv 0.005 mV worst, on the drawn divider.
      - fixed
    * - 3
      - A done flag left from the previous count passed a VCO that had since stopped.
@@ -112,17 +112,49 @@ Cases of the second review
      - Dice between the corners could fall in a gap where no code covers the band.
      - major
      - The project row band_overlap asks, from the zin sweep, that the next code's top over this code's bottom is at least 2.85/2.60.
-     - zin at every corner (1.0978 worst, ss_hot_bcs).
-     - fixed
+     - zin at every corner (1.0885 worst, ss_hot_bcs, against 1.0962). The RF-mode varactor narrows each code's range (finding A). The transient cover row holds at every corner.
+     - open (pending)
    * - 5
      - Rows that require extracted transistors can all pass on the schematic.
      - major
-     - A kind analog configuration for the drawn core, whose benches load the extracted netlist.
-     - Not built, because the core is not drawn. Every such row is reported as met on the schematic, and the layout and the configuration are pending.
-     - open (pending)
+     - Each of the six leaf blocks is drawn and has its own configuration of kind analog (DRC, LVS, extraction and one row), and ``signoff/dubhe_tank.toml`` simulates every block from its extraction.
+     - ``signoff run`` on signoff/osc_core.toml, varactor.toml, band_bank.toml, bias.toml, buffer.toml and divider.toml: SIGNOFF PASS each.
+     - fixed
 
-Findings of this work
----------------------
+Findings of the first cut's own work
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - W1
+     - The transient runs 3 to 5 % below the AC oscillation frequency, so a code chosen from AC missed the band at tt by 80.7 MHz.
+     - major
+     - tune runs every code at both tuning ends and takes the code with the largest transient margin.
+     - tune at every corner (doc/notes/oscillator.md).
+     - fixed
+   * - W2
+     - The gate swings from about 0 V to 1.85 V, above the supply.
+     - minor
+     - The swing stays. The stress bench compares every terminal pair of the tank and buffer devices with the kit's 1.65 V (finding D).
+     - stress at every corner, codes 0 and 3 at both tuning ends (STRESS worst).
+     - checked
+   * - W3
+     - The operating point of the macro does not converge with the divider powered, because TSPC and self-biased nodes have no firm DC solution.
+     - minor
+     - The AC and noise benches keep the divider unpowered, and the configuration adds a 10 Gohm shunt on every node (1 Tohm left one mismatch sample of the current bench without an operating point). negres at tt moves by 0.03 % between the two.
+     - zin, pnoise and vtune_bw at every corner.
+     - worked round in the benches
+
+Review of the first cut
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -135,20 +167,44 @@ Findings of this work
      - Test or run that covers it
      - Status
    * - A
-     - The transient runs 3 to 5 % below the AC oscillation frequency, so a code chosen from AC missed the band at tt by 80.7 MHz.
-     - major
-     - tune runs every code at both tuning ends and takes the code with the largest transient margin.
-     - tune at every corner (doc/notes/oscillator.md).
-     - fixed
+     - The device models left out the tank's losses. In the kit's RF mode a 1 um varactor unit reads Q 1.7 at 1.1 V, negres fell to 1.5 at ss_hot and no code covered the band.
+     - blocker
+     - Every MOS on the tank is in the kit's RF mode, on the schematic (with m for parallel units) and in the extraction, which signoff copies from the schematic. The varactor is 172 units of 4 um by 0.35 um (Q 43 to 6.4), redrawn to halve its wiring; the tail, buffer and bank were re-sized and the bank got units on ind_gate. Five recorded attempts in doc/notes/oscillator.md, with a hand estimate of the losses.
+     - zin, tune, pnoise and cv at every corner on the extracted blocks: negres 2.024 worst (ss_hot), cover 6.8 MHz worst (ff_hot_wcs), phase noise -109.1 dBc/Hz worst. The unit's C ratio (2.51, row varactor_ratio) and band_overlap (1.0885) stay unmet, with the inversion-mode figures as a recommendation for the specification.
+     - fixed; two project rows pending
    * - B
-     - The gate swings from about 0 V to 1.85 V, above the supply.
-     - minor
-     - None yet. An amplitude loop or a smaller tail would cut it, at a cost in phase noise.
-     - Not checked against the kit's rating.
-     - open (pending)
+     - A vtune step dragged the tank's DC node through cb and stopped the oscillator for microseconds.
+     - blocker
+     - A 5 kOhm hold resistor from ind_tune to vgate, with vgate held by a 2.4 pF capacitor, returns the node in tens of nanoseconds.
+     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least RAMP_SW and STEP_SW of the settled swing, recovery RAMP_REC and STEP_REC at most.
+     - fixed
    * - C
-     - The operating point of the macro does not converge with the divider powered, because TSPC and self-biased nodes have no firm DC solution.
+     - The drawn core and the inductor's ports add capacitance at ind_gate and ind_tune that 40 fF estimates did not cover.
+     - major
+     - Each block's wiring on the tank nodes was budgeted and drawn to it (ind_gate: 16 fF of wiring in the core, 2 fF in the buffer, under 1 fF in the bank). The zin bench computes from its stored sweeps the extra capacitance each port tolerates.
+     - zin at every corner on the extracted blocks: 7.9 fF at ind_gate at ss_hot, over 1 pF at ind_tune; in the datasheet and pending as gate_port_margin.
+     - fixed; margin thin (pending)
+   * - D
+     - Off band switches saw 1.74 V with their drains held at vdd.
+     - major
+     - Off drains sit at 0.45 vdd.
+     - stress at every corner against the kit's 1.65 V: STRESS worst, the on switches' gate at the supply.
+     - fixed
+   * - E
+     - The 6 mA supply row had no statistical margin.
+     - major
+     - The tail mirror's reference diode is 8 um by 1 um (four times the area), and the buffer runs at 0.35 mA.
+     - current with 30 fixed-seed samples at tt: mean 5.754 mA, mean plus three sigma 5.949 mA (row supply_current_3sigma).
+     - fixed
+   * - F
+     - The push bench shared one vtune node between its two oscillators, and one supply point lay outside the range.
      - minor
-     - The AC and noise benches keep the divider unpowered, and the configuration adds a 1 Tohm shunt on every node. negres at tt moves by 0.03 % between the two.
-     - zin, pnoise and vtune_bw at every corner.
-     - worked round in the benches
+     - Each oscillator has its own tuning source, and the second supply point lies 50 mV inside the range.
+     - push at every corner: 1.6 to 11.6 MHz/V.
+     - fixed
+   * - G
+     - The README's run times came from no committed log.
+     - minor
+     - The README names the CI run and log that printed each time.
+     - The CI log of RUN_NAME.
+     - fixed

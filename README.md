@@ -1,69 +1,87 @@
 # dubhe-tank
 
-dubhe-tank is a single-ended S-band VCO hard macro for IHP SG13G2. It tunes 2.60 to 2.85 GHz from one of four band codes at every corner, with an estimated phase noise of -110 dBc/Hz at 1 MHz from 2.75 GHz. It gives the transmit PLL a full-swing clock and a divide-by-8 clock, and it counts its own frequency against limit pins for a production tester that has only a 100 MHz clock and digital pins.
+dubhe-tank is a single-ended S-band VCO hard macro for IHP SG13G2. It tunes 2.60 to 2.85 GHz from one of four band codes at every corner, with an estimated phase noise of -109 dBc/Hz at 1 MHz from 2.75 GHz. It gives the transmit PLL a full-swing clock and a divide-by-8 clock, and it counts its own frequency against limit pins for a production tester that has only a 100 MHz clock and digital pins.
 
-The core is an sg13_lv NMOS in common source with cap_cmim feedback, which shows a negative resistance at its gate. A series tank hangs from the gate: an off-core 5 nH inductor, then accumulation-mode varactors behind a DC block and a 2-bit cap_cmim band bank. A PMOS mirror biases the core, a source follower buffers the gate, and a self-biased inverter front end drives three TSPC divide-by-2 stages. The test-mode counter is SystemVerilog.
+The core is an sg13_lv NMOS in common source with cap_cmim feedback, which shows a negative resistance at its gate. A series tank hangs from the gate: an off-core 5 nH inductor, then accumulation-mode varactors behind a DC block and a 2-bit band bank whose units sit on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node to the gate bias, so vtune steps do not drag the core out of its working range. A PMOS cascode mirror biases the core, a source follower buffers the gate, and a self-biased inverter front end drives three TSPC divide-by-2 stages, which are reset only while their clock stops. The test-mode counter is SystemVerilog.
 
 ```
- iref ─┐                          vdd (rd, 3 ohm)                                     vddd
+ iref ─┐                          vdd (rd, 4 ohm)                                     vddd
  en ───┤ bias ── vtail ─┐          │                                                   │
-       │      ── vgate ─┼─ rg ─┐   │ drain                                             │
-       │      ── vbuf ──┼──────┼───┼──────────────┐                                    │
-       └────────────────┘      │   │              │                                    │
+       │      ── vgate ─┼─ rg ─┬───┼──────────────┐                                    │
+       │      ── vbuf ──┼──────┼───┼──────┐       │                                    │
+       └────────────────┘      │   │      │       │                                    │
                         ind_gate ──┤ osc_core     buffer ── buf_out ── divider ── clk_out
-                           │       (M1, C1, C2,   (cc from ind_gate,  (self-biased front
-                    L 5 nH, Q 12    tail)          follower)           end, TSPC /2 x3) ── div8 ─┐
-                    (off core)                                                                   │
-                           │                                         ref_clk ────┐               │
+                           │   │   (M1, C1, C2,   (cc from ind_gate,  (self-biased front
+                           │   │    tail)          follower)           end, TSPC /2 x3) ── div8 ─┐
+                    L 5 nH, Q 12                                                                 │
+                     (off core)└── band_bank, gate-side units                                    │
+                           │       band0, band1                      ref_clk ────┐               │
                         ind_tune ── cb ── varactor gates ── rt ── vtune   test_start ┤ freq_counter ┘
-                           │             (wells on vss)                  limit_lo/hi ┘ ── count, test_done, test_pass
-                           └──────── band_bank ── band[1:0]
+                           │  └── rh ── vgate  (wells on vss)          limit_lo/hi ┘ ── count, test_done, test_pass
+                           └──────── band_bank, tuning-side units
 ```
+
+Every MOS on the tank (M1, the core tail, the varactor units and the band switches) is simulated in the kit's RF mode, which carries its gate, bulk, well and channel losses. All six leaf blocks are drawn in Magic from the kit's generators, pass the kit's DRC and LVS, and are simulated from their extraction. The wiring between blocks and the inductor are not drawn; `netlist/dubhe_tank.spice` holds the lumped inductor (5 nH with 7.2 ohm, Q 12 at 2.75 GHz) and labelled estimates of the wiring between blocks.
 
 ## Results
 
-Every figure below is from the schematic, in the sign-off run `signoff run signoff/dubhe_tank.toml` (kind models, five corners), unless the row names another run. The core is not drawn yet, so no figure is extracted. The worst value over the corners is given with its corner.
+Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (RUN_NAME), five corners, unless the row says otherwise. The six leaf blocks are extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are the lumped estimates of `netlist/dubhe_tank.spice`. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 40.9 MHz | ss_hot_bcs | tune |
-| Same, typical corner | at least 0 MHz | 83.0 MHz | tt | tune |
-| Start-up from en, both tuning ends | at most 100 ns | 29.5 ns | ss_hot | tune |
-| Negative resistance over tank loss, every code and vtune | at least 2 | 2.116 | ss_hot | zin |
-| Same, 8 mismatch samples | at least 2 | 2.275 | tt | zin |
-| Tank reactance slope | at least 0 | 36.9 ohm/GHz | ss_hot_bcs | zin |
-| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -109.8 dBc/Hz | ss_hot | pnoise |
-| Same, stretch | at most -112 dBc/Hz | -109.8 dBc/Hz (missed) | ss_hot | pnoise |
-| Buffer swing into the inverter | at least 300 mV | 670 mV | ss_cold | tune |
-| Divide ratio | 7.99 to 8.01 | 7.9999 | ss_cold | tune |
-| Self-biased inverter settling | at most 100 ns | 16.9 ns | ss_cold | selfbias |
-| Self-biased loop phase margin | at least 60 deg | 66.0 deg | ss_cold | selfbias |
-| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.92 mA | tt | current |
-| Pushing (stretch) | at most 60 MHz/V | 25.2 MHz/V | ff_hot_wcs | push |
-| Test-mode count against the transistor frequency | at most 1 count | 0.55 | ff_hot_wcs | system |
+| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 6.8 MHz | ff_hot_wcs | tune |
+| Same, typical corner | at least 0 MHz | 36.2 MHz | tt | tune |
+| Same, 3 mismatch samples | at least 0 MHz | COVER_MM | ff_hot_wcs | tune |
+| Start-up from en, both tuning ends | at most 100 ns | 47.3 ns | ff_hot_wcs | tune |
+| Negative resistance over tank loss, every code and vtune | at least 2 | 2.024 | ss_hot | zin |
+| Same, 8 mismatch samples | at least 2 | 2.187 | tt | zin |
+| Tank reactance slope | at least 0 | 39.5 ohm/GHz | ss_hot_bcs | zin |
+| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -109.1 dBc/Hz | ff_hot_wcs | pnoise |
+| Same, stretch | at most -112 dBc/Hz | -109.1 dBc/Hz (missed) | ff_hot_wcs | pnoise |
+| Buffer swing into the inverter | at least 300 mV | 679 mV | ss_hot | tune |
+| Divide ratio | 7.99 to 8.01 | 7.9999 | ss_hot | tune |
+| Self-biased inverter settling (stages from the schematic) | at most 100 ns | SB_SETTLE | SB_SETTLE_C | selfbias |
+| Self-biased loop phase margin (stages from the schematic) | at least 60 deg | SB_PM | SB_PM_C | selfbias |
+| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | IDD8 | tt | current |
+| Pushing (stretch) | at most 60 MHz/V | 11.6 MHz/V | ff_hot_wcs | push |
+| Test-mode count against the transistor frequency | at most 1 count | COUNT | COUNT_C | system |
 | Model frequency against extracted transistors | at most 1.5 % | not built | | model |
-| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0978 | ss_hot_bcs | zin |
-| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 11.4 MHz | ff_hot_wcs | vtune_bw |
+| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0885 (missed) | ss_hot_bcs | zin |
+| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.25 MHz | ss_cold | vtune_bw |
 | Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed |
-| div8 edges with a dead tank (project) | 0 | 0 | every corner | deadtank |
+| div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank |
 | clk_out rest distance from a rail, dead tank (project) | at most 100 mV | 0.005 mV | ff_hot_wcs | deadtank |
-| Frequency spread over the counting window (project) | at most 25 MHz | 0.015 MHz | ss_cold | system |
+| Frequency spread over the counting window (project) | at most 25 MHz | DRIFT | DRIFT_C | system |
 | Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv |
-| Varactor unit C ratio, 1.1 V over 0.1 V (project) | at least 3 | 3.31 | ss_hot | cv |
+| Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv |
+| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | RAMP_SW | RAMP_SW_C | vtune_ramp |
+| Recovery to 1 % after the ramps (project) | at most 100 ns | RAMP_REC | RAMP_REC_C | vtune_ramp |
+| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | STEP_SW | STEP_SW_C | vtune_step |
+| Recovery to 1 % after the steps (project) | at most 100 ns | STEP_REC | STEP_REC_C | vtune_step |
+| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | STRESS | STRESS_C | stress |
+| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.949 mA | tt | current |
+| Start-up, 3 mismatch samples (project) | at most 100 ns | STARTUP_MM | ff_hot_wcs | tune |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
 
-The inductor has no model in the kit, so it is a lumped 5 nH in series with 7.2 ohm (Q 12 at 2.75 GHz) in `netlist/dubhe_tank.spice`, outside the macro. The wire loads in that netlist are estimates.
+Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six end in SIGNOFF PASS in the same CI run.
 
-The latest verdict is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists what is not built yet (the layout, the analog configuration for the extracted core, the model, the counter's logic bench and flow).
+| Block | Area (um2) | Row | Worst |
+|---|---|---|---|
+| osc_core | 27442 | Re Za at 2.85 GHz, core alone, at most -18 ohm | -22.5 ohm (ss_hot) |
+| varactor | 15181 | capacitance at ind_tune never falls with vtune | 0 steps |
+| band_bank | 2593 | every code adds capacitance on both tank nodes | 0 steps |
+| bias | 3989 | tail finger current 90 to 110 uA | 103.5 uA (ff_hot_wcs) |
+| buffer | 463 | swing into the divider's input, at least 300 mV | 707 mV |
+| divider | 1547 | div8 edges with a dead tank, also over 8 samples | 0 |
+
+The drawn leaf blocks take 51215 um2. The top level is not drawn.
+
+The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists what is not built yet (the model, the counter's logic bench and flow) and the margins that no row holds (the ind_gate port budget, the band bank's vss resistance).
 
 ## Run time
 
-The whole sign-off run of `signoff/dubhe_tank.toml` took 15.7 minutes on 8 cores and 92 CPU-minutes, faults included, in the sign-off run whose figures are in the table above. The final `.ci/run` on a clean clone with an empty HOME took 915 s in all, of which the sign-off run took 700 s for the rows and 200 s for the faults; its figures equal the table's. One run of each bench at ss_cold, with `signoff sim ... --corner ss_cold --samples 0`, took these CPU seconds:
-
-| Bench | tune | system | pnoise | push | current | deadtank | divider_speed | zin | selfbias | vtune_bw | cv |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CPU s | 334 | 280 | 98 | 67 | 27 | 21 | 16 | 10 | 4 | 2 | 1 |
+RUN_TIME
 
 ## Ports
 
@@ -83,18 +101,21 @@ The whole sign-off run of `signoff/dubhe_tank.toml` took 15.7 minutes on 8 cores
 
 ## Using the project
 
-You need the sign-off tool `signoff`, which judges the design; only its verdict SIGNOFF PASS means signed off. You also need ngspice 45 with OSDI and d_cosim, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy (Matplotlib only to redraw the plots).
+You need the sign-off tool `signoff`, which judges the design; only its verdict SIGNOFF PASS means signed off. You also need ngspice 45 with OSDI and d_cosim, Verilator, Yosys, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and KLayout's Python module (Matplotlib only to redraw the plots).
 
 | Command | What it does |
 |---|---|
-| `make` | builds the counter's d_cosim model with Verilator |
+| `make` | builds the counter's d_cosim model, the layouts and their merged extractions |
+| `make layout` | runs every `layout/CELL.tcl` in Magic and adds the resistor layers that Magic leaves out (`build/layout/CELL.gds`) |
+| `make extract` | signoff's extraction of each drawn block, with identical parallel fingers merged (`build/extracted/CELL.merged.spice`) |
 | `make main` | the whole circuit at tt from en, with the counter in d_cosim; prints the frequency, the count, the count error and the start-up time |
-| `make test` | the tests of the measurement code, the counter lint and a d_cosim smoke run |
+| `make test` | the tests of the measurement and layout code, the project's own LU.b and wide-metal space check on every layout, the counter lint and a d_cosim smoke run |
 | `make signoff` | `signoff run` on every configuration |
+| `make crossings` | each block's shortest bench at the corner crossings outside CI (doc/crossings.md) |
 | `.ci/run` | installs what it uses, builds, runs `make test`, signs off every configuration and prints `signoff/pending` |
 
-While you work on one block, run one bench at one corner, for example `signoff sim signoff/dubhe_tank.toml zin --corner tt`. The headroom bench (V_DS - V_DSAT of the core, tails and mirrors) has no row, so it runs only on request.
+While you work on one block, run one bench at one corner, for example `signoff sim signoff/dubhe_tank.toml zin --corner tt`. The headroom bench (V_DS - V_DSAT of the core, tails and mirrors) has no row and probes devices by their schematic names, so it runs only on request with `--schematic`.
 
-The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, and the design notes (each failure met, with its cause and fix) are in `doc/notes/`.
+The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, the corner crossings `doc/crossings.md`, and the design notes (each failure met, with its cause and fix) are in `doc/notes/`. The layout pictures in `doc/layout/` are drawn by `tools/plot_layout.py`.
 
 The design follows the negative-impedance approach of "An S-Band, 0.6-um GaAs, Voltage Controlled Oscillator" (Levy and Williams, section II.B): the real part of the active impedance must exceed the tank loss where the reactances cancel, with a positive tank-reactance slope there.

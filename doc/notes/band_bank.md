@@ -4,10 +4,12 @@ The bank switches capacitance onto both ends of the tank from the static code on
 
 | Unit | Capacitor | Switch | Drain | Gate |
 |---|---|---|---|---|
-| tuning, band0 | XC0, 10 x 10 um | XS0, 16 units of two 2 um fingers | drain0 | band0 |
-| tuning, band1 | XC1, 14 x 14 um | XS1, 32 units | drain1 | band1 |
-| gate, band0 | XG0, 4.5 x 4.5 um | XGS0, 6 units | gdrain0 | band0 |
-| gate, band1 | XG1, 6.4 x 6.4 um | XGS1, 12 units | gdrain1 | band1 |
+| tuning, band0 | XC0, 8.5 x 8.5 um | XS0, 16 units of two 2 um fingers | drain0 | band0 |
+| tuning, band1 | XC1, 12 x 12 um | XS1, 32 units | drain1 | band1 |
+| gate, band0 | XG0, 4.7 x 4.7 um | XGS0, 8 units | gdrain0 | band0 |
+| gate, band1 | XG1, 6.7 x 6.7 um | XGS1, 16 units | gdrain1 | band1 |
+
+The units were re-sized after the first drawing, when the tank was re-centred on the extracted blocks; the layout figures further down are from the first drawing.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Output buffer
 
-The buffer is an NMOS source follower (XMF) on ind_gate, with a 16-finger NMOS tail (XMFT) that mirrors the bias block's buffer diode. XCC couples the gate node to the follower's gate (bg), and XRB holds bg at vdd. buf_out drives the divider's coupling capacitor.
+The buffer is an NMOS source follower (XMF) on ind_gate, with a 7-finger NMOS tail (XMFT, 0.35 mA) that mirrors the bias block's buffer diode. XCC couples the gate node to the follower's gate (bg), and XRB holds bg at vdd. buf_out drives the divider's coupling capacitor.
 
 ## Layout
 
@@ -8,7 +8,7 @@ The buffer is an NMOS source follower (XMF) on ind_gate, with a 16-finger NMOS t
 
 XCC sits at the left with its top plate (TopMetal1) on ind_gate, and the ind_gate label is on the plate itself, so the node has no wire of its own. The generator makes Metal5 the bottom plate. Magic extracts 1.95 fF from the top plate to the substrate and 3.32 fF from the bottom plate, for a lone 14 um by 14 um cap_cmim, so the schematic's order (ind_gate first) is kept. The bottom plate reaches the follower's gate strap through a Metal5 tab and one via stack.
 
-The follower sits above the tail in one column. A Metal2 plate, as wide as the follower and about 3 um long, joins its sources to the tail's drains and runs on to the buf_out pin. The tail's sources and drains alternate finger by finger, and the sources drop onto the vss rail, which is also the substrate tie under the tail. XRB is six segments of 6 um in series beside the follower, with both ends at the top, and LVS merges them back into the schematic's 36 um.
+The follower sits above the tail in one column. A Metal2 plate, as wide as the follower and about 3 um long, joins its sources to the tail's drains and runs on to the buf_out pin. The tail's sources and drains alternate finger by finger (it had 16 fingers when the figures below were taken; it now has 7), and the sources drop onto the vss rail, which is also the substrate tie under the tail. XRB is six segments of 6 um in series beside the follower, with both ends at the top, and LVS merges them back into the schematic's 36 um.
 
 | Pin | Layer | Place |
 |---|---|---|
