@@ -107,10 +107,10 @@ Raise test_start with limit_lo and limit_hi set. The counter opens a window of 3
 |---|---|---|
 | osc_core | 216.8 x 126.6 um | 27442 um2 |
 | varactor | 128.3 x 118.4 um | 15181 um2 |
-| band_bank | see doc/notes/band_bank.md | 2593 um2 |
+| band_bank | 101.3 x 25.6 um | 2593 um2 |
 | bias | 76.8 x 52.0 um | 3989 um2 |
-| buffer | see doc/notes/buffer.md | 463 um2 |
-| divider | see doc/notes/divider.md | 1547 um2 |
+| buffer | 30.4 x 15.2 um | 463 um2 |
+| divider | 50.5 x 30.7 um | 1547 um2 |
 | All leaf blocks | | 51215 um2 |
 
 Areas are signoff's CELL.area_um2 figures from each block's configuration in the same CI run. The top level, which places the blocks and routes the wiring between them, is not drawn, so the macro has no area yet. The counter is not through the flow yet, so it has no area or slack.
