@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (RUN_NAME), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit 7d54879 on 2026-12-25, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
 
 Findings of the first review
 ----------------------------
@@ -32,7 +32,7 @@ Findings of the first review
      - en pulled vgate low, so start-up waited for the bias RC and took 100 to 175 ns.
      - blocker
      - en switches only the core and buffer tails. vgate, the replica and the varactor bias stay settled.
-     - tune startup_ns at every corner (at most 47.3 ns, at ff_hot_wcs). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (DRIFT worst).
+     - tune startup_ns at every corner (at most 47.3 ns, at ff_hot_wcs). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (0.31 MHz worst, ss_cold).
      - fixed
    * - 4
      - Benches could pass a circuit that never oscillated.
@@ -144,7 +144,7 @@ Findings of the first cut's own work
      - The gate swings from about 0 V to 1.85 V, above the supply.
      - minor
      - The swing stays. The stress bench compares every terminal pair of the tank and buffer devices with the kit's 1.65 V (finding D).
-     - stress at every corner, codes 0 and 3 at both tuning ends (STRESS worst).
+     - stress at every corner, codes 0 and 3 at both tuning ends (1.344 V worst, tt).
      - checked
    * - W3
      - The operating point of the macro does not converge with the divider powered, because TSPC and self-biased nodes have no firm DC solution.
@@ -176,7 +176,7 @@ Review of the first cut
      - A vtune step dragged the tank's DC node through cb and stopped the oscillator for microseconds.
      - blocker
      - A 5 kOhm hold resistor from ind_tune to vgate, with vgate held by a 2.4 pF capacitor, returns the node in tens of nanoseconds.
-     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least RAMP_SW and STEP_SW of the settled swing, recovery RAMP_REC and STEP_REC at most.
+     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least 0.757 (ramp, ss_hot) and 0.928 (steps, ss_hot_bcs) of the settled swing, recovery 0 ns (ramp, every corner) and 7.9 ns (steps, ss_cold) at most.
      - fixed
    * - C
      - The drawn core and the inductor's ports add capacitance at ind_gate and ind_tune that 40 fF estimates did not cover.
@@ -188,7 +188,7 @@ Review of the first cut
      - Off band switches saw 1.74 V with their drains held at vdd.
      - major
      - Off drains sit at 0.45 vdd.
-     - stress at every corner against the kit's 1.65 V: STRESS worst, the on switches' gate at the supply.
+     - stress at every corner against the kit's 1.65 V: 1.344 V worst (tt), the on switches' gate at the supply.
      - fixed
    * - E
      - The 6 mA supply row had no statistical margin.
@@ -206,5 +206,5 @@ Review of the first cut
      - The README's run times came from no committed log.
      - minor
      - The README names the CI run and log that printed each time.
-     - The CI log of RUN_NAME.
+     - The CI run of commit 7d54879: its log's lines `ci: finished in 4363 s` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
      - fixed

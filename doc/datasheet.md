@@ -2,7 +2,7 @@
 
 dubhe-tank is an S-band VCO hard macro for IHP SG13G2 with a band-select bank, a buffer, a divide-by-8 and a test-mode frequency counter. You connect a 5 nH inductor of Q 12 or better between ind_gate and ind_tune, choose the band code once at test, and steer vtune from the PLL loop filter.
 
-Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (RUN_NAME), unless a line names another run. No figure comes from a model yet, because the real-number model is not built. Every phase-noise figure is an estimate (see below).
+Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 7d54879 on 2026-12-25, whose check lines are copied in doc/ci_run.md), unless a line names another run. No figure comes from a model yet, because the real-number model is not built. Every phase-noise figure is an estimate (see below).
 
 ## Operating conditions
 
@@ -29,7 +29,7 @@ The tune bench runs every band code at both tuning ends from en, then the coveri
 | ss_hot_bcs | 3 | 13.9 MHz | 2.870 / 2.586 GHz |
 | ff_hot_wcs | 0 | 6.8 MHz | 2.857 / 2.524 GHz |
 
-With 3 mismatch samples at ff_hot_wcs, the corner with the least margin, the margin is COVER_MM. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -390 to -500 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
+With 3 mismatch samples at ff_hot_wcs, the corner with the least margin, the margin is 2.0 MHz. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -388 to -500 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Both plots are drawn by `tools/plot_tuning.py` from the logs of the sign-off run
 
 The bandwidth from the vtune pin to the varactor gates is 2.25 MHz or more (vtune_bw bench, 100 ohm source, lightest and heaviest code at both ends, worst at ss_cold), because the hold resistor and cb load the varactor gates. A loop filter sees no pole from the macro below that.
 
-A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least RAMP_SW of the settled swing, and after 0.2 V steps with 1 ns edges at both tuning ends the swing stays above STEP_SW and the frequency is back within 1 % in STEP_REC or less (vtune_ramp and vtune_step benches, code 0).
+A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least 0.757 (ss_hot) of the settled swing, and after 0.2 V steps with 1 ns edges at both tuning ends the swing stays above 0.928 of it (ss_hot_bcs) and the frequency is back within 1 % in 7.9 ns or less (ss_cold); after the ramp it is within 1 % as the ramp ends (0 ns) at every corner (vtune_ramp and vtune_step benches, code 0).
 
 ## Negative resistance and the tank ports
 
@@ -83,23 +83,23 @@ The FM term sets the total. The 3 kOhm varactor feed resistor gives most of it, 
 
 | Quantity | Value | Run |
 |---|---|---|
-| Supply current of core, bias and buffer, tt, 8 mismatch samples | IDD8 | current |
+| Supply current of core, bias and buffer, tt, 8 mismatch samples | 5.858 mA | current |
 | Same, 30 mismatch samples at tt | mean 5.754 mA, sigma 0.065 mA, mean plus three sigma 5.949 mA | current |
 | Pushing, 50 mV from the corner's vdd, inside 1.08 to 1.32 V | 1.6 to 11.6 MHz/V (ff_hot_wcs worst) | push |
 | Start-up from en to 90 % of the settled swing | 39.9 to 47.3 ns (ff_hot_wcs worst) | tune |
-| Buffer swing into the divider | 679 to 882 mV peak to peak | tune |
+| Buffer swing into the divider | 679 to 874 mV peak to peak (covering code, five tuning steps, every corner) | tune |
 | Divide ratio | 7.9999 to 8.0001 | tune |
 | Divider from 300 mV at 3.3 GHz | 7.9990 to 8.0013 at tt, ss_hot, ss_hot_bcs and ff_hot_wcs; no division at ss_cold | divider_speed |
 | div8 edges with a dead tank, en low and en high, and over 8 samples at every corner | 0 | deadtank |
-| Self-biased front end settling from power-up | SB_SETTLE at most | selfbias |
-| Self-biased loop phase margin | SB_PM at least | selfbias |
-| Peak V_GS, V_GD or V_DS of the tank and buffer devices | STRESS at most, against 1.65 V | stress |
+| Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, stages from the schematic) | selfbias |
+| Self-biased loop phase margin | 66.0 deg at least (ss_cold, stages from the schematic) | selfbias |
+| Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.344 V at most (tt), against 1.65 V | stress |
 
 The divider is not in the 6 mA budget because it runs from vddd. The selfbias bench breaks each self-biased loop inside a divider stage, so its stages are simulated from the divider's schematic, and its start-up copy from the drawn divider. The peak device voltage is the on switches' gate at the supply; the kit's rating is the V_GS of 1.65 V at 125 C that the SG13G2 Process Specification gives for its thin-oxide MOS (section 2, Process Control Parameters).
 
 ## Test mode
 
-Raise test_start with limit_lo and limit_hi set. The counter opens a window of 32 ref_clk cycles and counts div8 edges, N = f × 40 ns (110 at 2.75 GHz, 25 MHz a count), then raises test_done and sets test_pass when N lies within the limits. With no div8, test_done rises 48 ref_clk cycles after the window with test_pass low and count zero. In the system bench (code 0, vtune 0.6 V) the count is within COUNT of the transistor frequency at every corner, and the carrier moves by at most DRIFT over the window.
+Raise test_start with limit_lo and limit_hi set. The counter opens a window of 32 ref_clk cycles and counts div8 edges, N = f × 40 ns (110 at 2.75 GHz, 25 MHz a count), then raises test_done and sets test_pass when N lies within the limits. With no div8, test_done rises 48 ref_clk cycles after the window with test_pass low and count zero. In the system bench (code 0, vtune 0.6 V) the count is within 0.29 count (ss_cold) of the transistor frequency at every corner, and the carrier moves by at most 0.31 MHz (ss_cold) over the window.
 
 ## Layout
 
