@@ -206,5 +206,5 @@ Review of the first cut
      - The README's run times came from no committed log.
      - minor
      - The README names the CI run and log that printed each time.
-     - The CI run of commit 7d54879: its log's lines `ci: finished in 4363 s` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
+     - The CI run of commit 7d54879: its log's lines ``ci: finished in 4363 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
      - fixed

@@ -77,7 +77,7 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists what is not built yet (the model, the counter's logic bench and flow) the margins that no row holds (the ind_gate port budget, the band bank's vss resistance) and the CI time against its 30-minute aim.
+The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists what is not built yet (the model, the counter's logic bench and flow), the margins that no row holds (the ind_gate port budget, the band bank's vss resistance), and the CI time against its 30-minute aim.
 
 ## Run time
 

@@ -91,7 +91,7 @@ The FM term sets the total. The 3 kOhm varactor feed resistor gives most of it, 
 | Divide ratio | 7.9999 to 8.0001 | tune |
 | Divider from 300 mV at 3.3 GHz | 7.9990 to 8.0013 at tt, ss_hot, ss_hot_bcs and ff_hot_wcs; no division at ss_cold | divider_speed |
 | div8 edges with a dead tank, en low and en high, and over 8 samples at every corner | 0 | deadtank |
-| Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, stages from the schematic) | selfbias |
+| Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, the drawn divider) | selfbias |
 | Self-biased loop phase margin | 66.0 deg at least (ss_cold, stages from the schematic) | selfbias |
 | Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.344 V at most (tt), against 1.65 V | stress |
 
