@@ -20,7 +20,7 @@ Findings of the first review
      - The varactor gate sat at vgate through the inductor, so its window was all depletion and inversion, and f was not monotonic in vtune.
      - blocker
      - cap_cmim DC block cb (29 pF) between ind_tune and the varactor gates, gates fed from vtune through rt, drain, source and well on vss.
-     - The cv bench sweeps one varactor unit (2 um by 1 um) at every corner. Its capacitance rises at every 50 mV step from 0.1 to 1.1 V (row varactor_monotonic). In the kit's RF mode the unit's ratio is 2.51 to 2.55, so the project row varactor_ratio (at least 3) is unmet and pending (finding A). tune prints a negative cover margin for a code whose frequency does not fall at every vtune step.
+     - The cv bench sweeps one varactor unit of the cell (4 um by 0.35 um, in the kit's RF mode) at every corner. Its capacitance rises at every 50 mV step from 0.1 to 1.1 V (row varactor_monotonic). In the kit's RF mode the unit's ratio is 2.51 to 2.55, so the project row varactor_ratio (at least 3) is unmet and pending (finding A). tune prints a negative cover margin for a code whose frequency does not fall at every vtune step.
      - fixed
    * - 2
      - Thermal noise of rg and the vgate source reached the varactor through the inductor, and the estimate counted only the tuning resistor.
