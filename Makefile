@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model layout extract test main signoff crossings clean
+.PHONY: all model layout extract test main signoff crossings model-records flow clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -50,6 +50,14 @@ test: model layout extract
 # Whole circuit at the typical corner: frequency, count and start-up
 main: model
 	signoff sim signoff/dubhe_tank.toml system --corner tt --samples 0
+
+# Model records too long for CI: every code over the whole tuning range with the typical fit
+model-records:
+	python3 tools/model_records.py
+
+# The counter's OpenROAD flow alone, as its bench runs it
+flow:
+	python3 tools/flow.py
 
 # Every configuration, whole, as CI runs it
 signoff: model layout extract

@@ -253,6 +253,31 @@ def measure_oscillation(t, v, t_en, settle_cycles=32, tolerance=0.05, min_cycles
                        startup_s=float(t_90 - t_en))
 
 
+def envelope_time_constants(oscillation, low=0.05, high=0.5, knee=0.7, near=0.95):
+    """Growth and settling time constants of the start-up envelope, in seconds.
+
+    The growth constant is the e-folding time of the envelope while it lies between low and
+    high shares of the settled swing; the settling constant is that of its distance from the
+    settled swing between the knee and near shares.
+    """
+    middles = 0.5 * (oscillation.edges[:-1] + oscillation.edges[1:])[oscillation.valid]
+    share = oscillation.vpp[oscillation.valid] / oscillation.vpp_final
+
+    def slope(times, values, name):
+        if times.size < 3:
+            raise MeasureError(f"{times.size} cycles in the {name} band of the envelope, 3 needed")
+        return float(np.polyfit(times, values, 1)[0])
+
+    # Fit the rise and the approach on log scales
+    rising = (share >= low) & (share <= high)
+    growth = slope(middles[rising], np.log(share[rising]), "growth")
+    approach = (share >= knee) & (share <= near)
+    settle = slope(middles[approach], np.log(1.0 - share[approach]), "settling")
+    if growth <= 0 or settle >= 0:
+        raise MeasureError("the envelope does not grow and then settle")
+    return 1.0 / growth, -1.0 / settle
+
+
 def _cycles(t, v, level, hysteresis, settle_cycles):
     edges = rising_crossings(t, v, level, hysteresis)
     vpp = cycle_vpp(t, v, edges)

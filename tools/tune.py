@@ -31,6 +31,13 @@ def run_figures(data, vddd):
         return figures
     figures["f_mhz"] = oscillation.frequency_hz / 1e6
     figures["startup_ns"] = oscillation.startup_s * 1e9
+    figures["gate_vpp_mv"] = oscillation.vpp_final * 1e3
+    try:
+        growth_s, settle_s = measure.envelope_time_constants(oscillation)
+        figures["growth_ns"] = growth_s * 1e9
+        figures["settle_ns"] = settle_s * 1e9
+    except measure.MeasureError as problem:
+        progress(f"no envelope constants: {problem}")
 
     # Buffer and divider over the settled cycles only
     try:
