@@ -372,7 +372,7 @@ module counter_bench;
         end
     endtask
 
-    // Skip a case that needs the count setting when there is none
+    // Fail a case that needs the count setting when there is none
     task automatic check_setting(output bit missing);
         missing = count_target < 0;
         if (missing) begin

@@ -32,8 +32,8 @@ module dubhe_tank_model #(
     parameter real GROWTH_NS      = 1.295,
     parameter real SETTLE_NS      = 11.18,
 
-    // The divider's front end needs about 300 mV of the buffer's 750 to 870 mV settled
-    // swing, so its clock starts at this share of the envelope.
+    // clk_out starts at this share of the envelope, within 2 ns of the transistors' first
+    // div8 edge (ff_hot_wcs, code 0, vtune 0.6 V). It is set by hand and not fitted.
     parameter real DIVIDER_SHARE  = 0.4
 ) (
     input  logic en,
