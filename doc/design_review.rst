@@ -68,8 +68,8 @@ Findings of the first review
      - The counter's done handshake needed div8, so a dead oscillator kept the last result.
      - major
      - test_start clears the result, a timeout of 48 ref_clk cycles sets test_done with test_pass low and count zero, and a test_start during a count is ignored.
-     - The logic bench cases are not built yet.
-     - fixed in the RTL; bench pending
+     - logic_bench (Icarus, the counter around the real-number model): div8 absent from reset, div8 stopping mid-window and just after the window opens, test_start twice during a count, limits at the count's edges and one beyond each side, reset during a count, and counts at both band edges and the band centre. logic_reset holds rst_n low with the clocks running and finds no unknown output. The planted fault window_short (the window one ref_clk cycle short) fails logic_bench.
+     - fixed
    * - 10
      - The CI time had no arithmetic behind it.
      - major
@@ -106,8 +106,8 @@ Cases of the second review
      - A done flag left from the previous count passed a VCO that had since stopped.
      - major
      - The ref_clk domain accepts done only after it has seen it low since this test_start, and otherwise times out.
-     - The RTL carries the fix. The sequence (pass, div8 stopped, second count without reset) belongs to the logic bench, not built yet.
-     - fixed in the RTL; bench pending
+     - logic_bench runs the sequence (a passing count, div8 stopped, a second count without reset), and the second count ends in the timeout result with no stale pass. A scratch copy of the RTL that accepted done without seeing it low failed this case and the case of div8 stopping just after the window opens.
+     - fixed
    * - 4
      - Dice between the corners could fall in a gap where no code covers the band.
      - major

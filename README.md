@@ -101,7 +101,7 @@ The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN: every failing i
 
 ## Using the project
 
-You need the sign-off tool `signoff`, which judges the design; only its verdict SIGNOFF PASS means signed off. You also need ngspice 45 with OSDI and d_cosim, Verilator, Yosys, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and KLayout's Python module (Matplotlib only to redraw the plots).
+You need the sign-off tool `signoff`, which judges the design; only its verdict SIGNOFF PASS means signed off. You also need ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and KLayout's Python module (Matplotlib only to redraw the plots).
 
 | Command | What it does |
 |---|---|
@@ -110,11 +110,15 @@ You need the sign-off tool `signoff`, which judges the design; only its verdict 
 | `make extract` | signoff's extraction of each drawn block, with identical parallel fingers merged (`build/extracted/CELL.merged.spice`) |
 | `make main` | the whole circuit at tt from en, with the counter in d_cosim; prints the frequency, the count, the count error and the start-up time |
 | `make test` | the tests of the measurement and layout code, the project's own LU.b and wide-metal space check on every layout, the counter lint and a d_cosim smoke run |
+| `make model-records` | sweeps the real-number model over every code and the whole tuning range with its typical-corner parameters (Kvco, swing, start-up) |
+| `make flow` | runs the counter through the stock OpenROAD flow alone, as its bench does |
 | `make signoff` | `signoff run` on every configuration |
 | `make crossings` | each block's shortest bench at the corner crossings outside CI (doc/crossings.md) |
 | `.ci/run` | installs what it uses, builds, runs `make test`, signs off every configuration and prints `signoff/pending` |
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/dubhe_tank.toml zin --corner tt`. The headroom bench (V_DS - V_DSAT of the core, tails and mirrors) has no row and probes devices by their schematic names, so it runs only on request with `--schematic`.
+
+The real-number model is `model/dubhe_tank_model.sv`. It runs in Icarus with the macro's pins, and its default parameters are the typical corner's fit. doc/notes/model.md gives its equations, how the model bench fits it and the records of `make model-records`.
 
 The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, the corner crossings `doc/crossings.md`, and the design notes (each failure met, with its cause and fix) are in `doc/notes/`. The layout pictures in `doc/layout/` are drawn by `tools/plot_layout.py`.
 
