@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit 7d54879 on 2026-12-25, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit 394933b on 2026-12-25, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
 
 Findings of the first review
 ----------------------------
@@ -206,5 +206,5 @@ Review of the first cut
      - The README's run times came from no committed log.
      - minor
      - The README names the CI run and log that printed each time.
-     - The CI run of commit 7d54879: its log's lines ``ci: finished in 4363 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
+     - The CI run of commit 394933b: its log's lines ``ci: finished in 5710 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
      - fixed

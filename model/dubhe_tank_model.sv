@@ -32,8 +32,8 @@ module dubhe_tank_model #(
     parameter real GROWTH_NS      = 1.295,
     parameter real SETTLE_NS      = 11.18,
 
-    // clk_out starts at this share of the envelope, within 2 ns of the transistors' first
-    // div8 edge (ff_hot_wcs, code 0, vtune 0.6 V). It is set by hand and not fitted.
+    // clk_out starts at this share of the envelope. It is set by hand and not fitted, so
+    // the first div8 edge is only within a few ns of the transistors' (doc/notes/model.md).
     parameter real DIVIDER_SHARE  = 0.4
 ) (
     input  logic en,

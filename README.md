@@ -25,42 +25,48 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (the CI run of commit 7d54879 on 2026-12-25, whose check lines are copied in doc/ci_run.md), five corners, unless the row says otherwise. The six leaf blocks are extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are the lumped estimates of `netlist/dubhe_tank.spice`. The worst value over the corners is given with its corner.
+Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (the CI run of commit 394933b on 2026-12-25, whose check lines are copied in doc/ci_run.md), five corners, unless the row says otherwise. The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 6.8 MHz | ff_hot_wcs | tune |
-| Same, typical corner | at least 0 MHz | 36.2 MHz | tt | tune |
-| Same, 3 mismatch samples | at least 0 MHz | 2.0 MHz | ff_hot_wcs | tune |
-| Start-up from en, both tuning ends | at most 100 ns | 47.3 ns | ff_hot_wcs | tune |
-| Negative resistance over tank loss, every code and vtune | at least 2 | 2.024 | ss_hot | zin |
-| Same, 8 mismatch samples | at least 2 | 2.187 | tt | zin |
-| Tank reactance slope | at least 0 | 39.5 ohm/GHz | ss_hot_bcs | zin |
-| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -109.1 dBc/Hz | ff_hot_wcs | pnoise |
-| Same, stretch | at most -112 dBc/Hz | -109.1 dBc/Hz (missed) | ff_hot_wcs | pnoise |
-| Buffer swing into the inverter | at least 300 mV | 679 mV | ss_hot | tune |
-| Divide ratio | 7.99 to 8.01 | 7.9999 | ss_hot | tune |
-| Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias |
-| Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias |
-| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.858 mA | tt | current |
-| Pushing (stretch) | at most 60 MHz/V | 11.6 MHz/V | ff_hot_wcs | push |
-| Test-mode count against the transistor frequency | at most 1 count | 0.29 count | ss_cold | system |
-| Model frequency against extracted transistors | at most 1.5 % | not built | | model |
-| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0885 (missed) | ss_hot_bcs | zin |
-| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.25 MHz | ss_cold | vtune_bw |
-| Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed |
-| div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank |
-| clk_out rest distance from a rail, dead tank (project) | at most 100 mV | 0.005 mV | ff_hot_wcs | deadtank |
-| Frequency spread over the counting window (project) | at most 25 MHz | 0.31 MHz | ss_cold | system |
-| Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv |
-| Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv |
-| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.757 | ss_hot | vtune_ramp |
-| Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp |
-| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.928 | ss_hot_bcs | vtune_step |
-| Recovery to 1 % after the steps (project) | at most 100 ns | 7.9 ns | ss_cold | vtune_step |
-| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.344 V | tt | stress |
-| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.949 mA | tt | current |
-| Start-up, 3 mismatch samples (project) | at most 100 ns | 47.4 ns | ff_hot_wcs | tune |
+| Row | Limit | Worst | Corner | Bench | From |
+|---|---|---|---|---|---|
+| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 6.8 MHz | ff_hot_wcs | tune | extracted |
+| Same, typical corner | at least 0 MHz | 36.2 MHz | tt | tune | extracted |
+| Same, 3 mismatch samples | at least 0 MHz | 2.0 MHz | ff_hot_wcs | tune | extracted |
+| Start-up from en, both tuning ends | at most 100 ns | 47.3 ns | ff_hot_wcs | tune | extracted |
+| Negative resistance over tank loss, every code and vtune | at least 2 | 2.024 | ss_hot | zin | extracted |
+| Same, 8 mismatch samples | at least 2 | 2.187 | tt | zin | extracted |
+| Tank reactance slope | at least 0 | 39.5 ohm/GHz | ss_hot_bcs | zin | extracted |
+| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -109.1 dBc/Hz | ff_hot_wcs | pnoise | extracted |
+| Same, stretch | at most -112 dBc/Hz | -109.1 dBc/Hz (missed) | ff_hot_wcs | pnoise | extracted |
+| Buffer swing into the inverter | at least 300 mV | 679 mV | ss_hot | tune | extracted |
+| Divide ratio | 7.99 to 8.01 | 7.9999 | ss_hot | tune | extracted |
+| Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias | extracted |
+| Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias | schematic |
+| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.858 mA | tt | current | extracted |
+| Pushing (stretch) | at most 60 MHz/V | 11.6 MHz/V | ff_hot_wcs | push | extracted |
+| Test-mode count against the transistor frequency | at most 1 count | 0.29 count | ss_cold | system | extracted |
+| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.163 % | ff_hot_wcs | model | model against extracted |
+| Counter testbench around the model, failed checks | 0 | 0 | tt | logic_bench | RTL and model |
+| Unknown counter outputs after reset, Icarus | 0 | 0 | tt | logic_reset | RTL |
+| Routed counter, route and antenna violations | 0 | 0 | flow | flow | routed counter |
+| Routed counter, setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.231 ns | slow | flow | routed counter |
+| Routed counter, hold slack, same | at least 0 ns | 0.114 ns | fast | flow | routed counter |
+| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0885 (missed) | ss_hot_bcs | zin | extracted |
+| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.25 MHz | ss_cold | vtune_bw | extracted |
+| Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed | extracted |
+| div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank | extracted |
+| clk_out rest distance from a rail, dead tank (project) | at most 100 mV | 0.005 mV | ff_hot_wcs | deadtank | extracted |
+| Frequency spread over the counting window (project) | at most 25 MHz | 0.31 MHz | ss_cold | system | extracted |
+| Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv | one kit device, as in the cell |
+| Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv | one kit device, as in the cell |
+| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.757 | ss_hot | vtune_ramp | extracted |
+| Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp | extracted |
+| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.928 | ss_hot_bcs | vtune_step | extracted |
+| Recovery to 1 % after the steps (project) | at most 100 ns | 7.9 ns | ss_cold | vtune_step | extracted |
+| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.344 V | tt | stress | extracted |
+| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.949 mA | tt | current | extracted |
+| Start-up, 3 mismatch samples (project) | at most 100 ns | 47.4 ns | ff_hot_wcs | tune | extracted |
+| Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
 
@@ -77,11 +83,11 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists what is not built yet (the model, the counter's logic bench and flow), the margins that no row holds (the ind_gate port budget, the band bank's vss resistance), and the CI time against its 30-minute aim.
+The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the margins that no row holds (the ind_gate port budget, M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 7d54879 took 4363 s, 73 minutes, on this machine's 8 cores (the run's last line, `ci: finished in 4363 s`). Of that, the spec check of `signoff/dubhe_tank.toml` took 3756 s and its two planted faults 466 s (the seconds on signoff's spec and faults lines of that configuration); the build, the 246 tests and the six block configurations (62 s for the divider's spec check, 10 s or less for each other check) took the rest. The lines are copied in doc/ci_run.md. That is inside the plan's 120-minute hard limit and more than twice the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`; doc/notes/run_time.md says where the time goes and what was tried.
+`.ci/run` on a clean clone of commit 394933b took 5710 s, 95 minutes, on this machine's 8 cores (the run's last line, `ci: finished in 5710 s`). Of that, the spec check of `signoff/dubhe_tank.toml` took 4994 s and its four planted faults 600 s (the seconds on signoff's spec and faults lines of that configuration); the build, the 289 tests and the six block configurations (51 s for the divider's spec check, 6 s or less for each other check) took the rest. The lines are copied in doc/ci_run.md. That is inside the plan's 120-minute hard limit and more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`; doc/notes/run_time.md says where the time goes and what was tried.
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 dubhe-tank is an S-band VCO hard macro for IHP SG13G2 with a band-select bank, a buffer, a divide-by-8 and a test-mode frequency counter. You connect a 5 nH inductor of Q 12 or better between ind_gate and ind_tune, choose the band code once at test, and steer vtune from the PLL loop filter.
 
-Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 7d54879 on 2026-12-25, whose check lines are copied in doc/ci_run.md), unless a line names another run. No figure comes from a model yet, because the real-number model is not built. Every phase-noise figure is an estimate (see below).
+Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 394933b on 2026-12-25, whose check lines are copied in doc/ci_run.md), unless a line names another run or says model, schematic or flow. Model figures come from the real-number model fitted in the same run, and the counter's area and slack from its OpenROAD flow in the same run. Every phase-noise figure is an estimate (see below).
 
 ## Operating conditions
 
@@ -45,7 +45,36 @@ With 3 mismatch samples at ff_hot_wcs, the corner with the least margin, the mar
 
 Both plots are drawn by `tools/plot_tuning.py` from the logs of the sign-off run.
 
-The bandwidth from the vtune pin to the varactor gates is 2.25 MHz or more (vtune_bw bench, 100 ohm source, lightest and heaviest code at both ends, worst at ss_cold), because the hold resistor and cb load the varactor gates. A loop filter sees no pole from the macro below that.
+The model bench runs every code at all five tuning steps. Kvco between neighbouring steps, from those extracted transients, is given below. It is smallest at the bottom of the tuning range and largest between 0.6 and 0.85 V, where the varactor's capacitance rises fastest, so a loop designed for the steepest Kvco sees about three times less loop gain near vtune 0.1 V.
+
+| Corner | Code | Kvco at vtune 0.225, 0.475, 0.725, 0.975 V (MHz/V) |
+|---|---|---|
+| tt | 0 | -162, -362, -483, -387 |
+| tt | 1 | -148, -331, -452, -365 |
+| tt | 2 | -137, -305, -427, -345 |
+| tt | 3 | -127, -282, -402, -325 |
+| ss_cold | 0 | -165, -346, -509, -447 |
+| ss_cold | 1 | -146, -312, -472, -416 |
+| ss_cold | 2 | -130, -283, -441, -392 |
+| ss_cold | 3 | -116, -257, -413, -368 |
+| ss_hot | 0 | -201, -391, -482, -346 |
+| ss_hot | 1 | -182, -357, -449, -323 |
+| ss_hot | 2 | -165, -328, -421, -303 |
+| ss_hot | 3 | -150, -302, -395, -284 |
+| ss_hot_bcs | 0 | -193, -377, -460, -330 |
+| ss_hot_bcs | 1 | -179, -350, -435, -312 |
+| ss_hot_bcs | 2 | -166, -328, -413, -297 |
+| ss_hot_bcs | 3 | -154, -306, -393, -282 |
+| ff_hot_wcs | 0 | -130, -384, -473, -345 |
+| ff_hot_wcs | 1 | -121, -351, -441, -324 |
+| ff_hot_wcs | 2 | -114, -324, -414, -304 |
+| ff_hot_wcs | 3 | -109, -298, -388, -285 |
+
+![Tuning curves of every code, transistors and model](tuning_codes.png)
+
+The plot gives every code at tt and at ff_hot_wcs, the corner with the least cover margin. The dots are the extracted transients and the lines the model's tank equation with that corner's fit. The covering code is held out of the fit (see Real-number model). `tools/plot_datasheet.py` draws it, and the two plots below, from the folders of the sign-off run, and prints the Kvco table.
+
+The bandwidth from the vtune pin to the varactor gates is 2.25 MHz or more (vtune_bw bench, 100 ohm source, lightest and heaviest code at both ends, worst at ss_cold), because the hold resistor and cb load the varactor gates. A loop filter sees no pole from the macro below that. The model bench's run of the same deck, averaged over the lightest and heaviest code at each tuning end, gives the model's pole: 5.85 MHz at 0.1 V and 4.07 MHz at 1.1 V at tt, and 2.59 and 2.29 MHz at ss_cold, the slowest corner.
 
 A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least 0.757 (ss_hot) of the settled swing, and after 0.2 V steps with 1 ns edges at both tuning ends the swing stays above 0.928 of it (ss_hot_bcs) and the frequency is back within 1 % in 7.9 ns or less (ss_cold); after the ramp it is within 1 % as the ramp ends (0 ns) at every corner (vtune_ramp and vtune_step benches, code 0).
 
@@ -62,6 +91,10 @@ From the same stored AC data, the zin bench computes how much capacitance each t
 | ss_hot | 7.9 fF | more than 1 pF |
 | ss_hot_bcs | 33.7 fF | more than 1 pF |
 | ff_hot_wcs | 43.3 fF | more than 1 pF |
+
+![Active and tank impedance at tt](impedance_tt.png)
+
+The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.27 times the tank loss.
 
 The inductor's pad and routing may add at most 7.9 fF at ind_gate. Capacitance at ind_tune lowers the frequency and so raises the ratio, so it is limited by the band cover instead. Each 10 fF at ind_tune moves the top of code 0 down by 0.16 % and its bottom by 0.05 % (the stored zin sweeps at tt).
 
@@ -83,6 +116,7 @@ The FM term sets the total. The 3 kOhm varactor feed resistor gives most of it, 
 
 | Quantity | Value | Run |
 |---|---|---|
+| Supply current of core, bias and buffer, tt, nominal devices | 5.758 mA | current (`signoff sim signoff/dubhe_tank.toml current --corner tt --samples 0` on commit 394933b) |
 | Supply current of core, bias and buffer, tt, 8 mismatch samples | 5.858 mA | current |
 | Same, 30 mismatch samples at tt | mean 5.754 mA, sigma 0.065 mA, mean plus three sigma 5.949 mA | current |
 | Pushing, 50 mV from the corner's vdd, inside 1.08 to 1.32 V | 1.6 to 11.6 MHz/V (ff_hot_wcs worst) | push |
@@ -95,11 +129,42 @@ The FM term sets the total. The 3 kOhm varactor feed resistor gives most of it, 
 | Self-biased loop phase margin | 66.0 deg at least (ss_cold, stages from the schematic) | selfbias |
 | Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.344 V at most (tt), against 1.65 V | stress |
 
-The divider is not in the 6 mA budget because it runs from vddd. The selfbias bench breaks each self-biased loop inside a divider stage, so its stages are simulated from the divider's schematic, and its start-up copy from the drawn divider. The peak device voltage is the on switches' gate at the supply; the kit's rating is the V_GS of 1.65 V at 125 C that the SG13G2 Process Specification gives for its thin-oxide MOS (section 2, Process Control Parameters).
+![Start-up at tt](startup_tt.png)
+
+The plot gives ind_gate and div8 of the covering code at tt and vtune 0.6 V from en (model bench transient). div8 starts before the envelope settles, and the envelope passes 90 % of its settled swing 41.5 ns after en.
+
+The divider is not in the 6 mA budget because it runs from vddd. Its small-signal input capacitance at buf_out at 2.75 GHz is 21.6 to 22.3 fF over 8 mismatch samples at tt (divider_load bench), inside the 30 fF that the buffer is designed to drive. The selfbias bench breaks each self-biased loop inside a divider stage, so its stages are simulated from the divider's schematic, and its start-up copy from the drawn divider. The peak device voltage is the on switches' gate at the supply; the kit's rating is the V_GS of 1.65 V at 125 C that the SG13G2 Process Specification gives for its thin-oxide MOS (section 2, Process Control Parameters).
 
 ## Test mode
 
 Raise test_start with limit_lo and limit_hi set. The counter opens a window of 32 ref_clk cycles and counts div8 edges, N = f × 40 ns (110 at 2.75 GHz, 25 MHz a count), then raises test_done and sets test_pass when N lies within the limits. With no div8, test_done rises 48 ref_clk cycles after the window with test_pass low and count zero. In the system bench (code 0, vtune 0.6 V) the count is within 0.29 count (ss_cold) of the transistor frequency at every corner, and the carrier moves by at most 0.31 MHz (ss_cold) over the window.
+
+The counter's self-checking testbench (logic_bench) drives it from the real-number model's div8 and checks every result against the model's own frequency. It counts at both band edges and at the band centre, sets the limits to the count and one beyond either side, stops div8 from reset, mid-window and just after the window opens, raises test_start twice during a count, resets during a count, and counts again without a reset after a passing count and a stopped div8. Every case passed (failures 0 in the same CI run). The Icarus reset test (logic_reset) samples count, test_done and test_pass at every ref_clk and div8 edge from one ref_clk cycle after rst_n falls, through a count without div8, a count with it and a reset during a count, and finds no unknown bit.
+
+| Timing of the routed counter (5 % derate) | Setup slack | Hold slack |
+|---|---|---|
+| Slow Liberty (1.08 V, 125 C) | 0.231 ns | 0.270 ns |
+| Fast Liberty (1.32 V, -40 C) | 1.416 ns | 0.114 ns |
+
+div8 is constrained at 2.2 ns (3.64 GHz before the divider, above the highest code 0 frequency at any corner) and ref_clk at 10 ns. The router leaves no violation and no antenna net. The figures come from the flow bench of the same CI run (doc/notes/flow.md).
+
+## Real-number model
+
+`model/dubhe_tank_model.sv` is a timed SystemVerilog model of the macro for PLL simulations in Icarus. Its frequency follows the series tank, f = 1 / (2 pi sqrt(L C_loop)), where C_loop is the gate-side capacitance in series with the tune-side capacitance, the band bank adds its units to both sides, and the varactor's capacitance over the swing, behind cb, follows a tanh in the varactor gate voltage. That voltage follows vtune through the pole above. The model also gives the settled gate swing, the start-up envelope after en, clk_out at f and div8 at f/8 (doc/notes/model.md has the equations).
+
+The model bench fits the model at every corner from 20 extracted tune transients (every code at five vtune steps) and the vtune pole run. The covering code is held out of the frequency and swing fit, and the model is then run in Icarus at its five tuning points.
+
+| Corner | Held-out code | Frequency error (limit 1.5 %) | Fit residual | Swing error | Start-up, model / transistors |
+|---|---|---|---|---|---|
+| tt | 1 | 0.042 % | 0.036 % | 1.3 % | 41.7 / 41.6 ns |
+| ss_cold | 0 | 0.067 % | 0.029 % | 2.6 % | 43.0 / 43.1 ns |
+| ss_hot | 0 | 0.037 % | 0.019 % | 2.8 % | 46.9 / 47.1 ns |
+| ss_hot_bcs | 3 | 0.034 % | 0.017 % | 2.1 % | 40.4 / 40.6 ns |
+| ff_hot_wcs | 0 | 0.163 % | 0.108 % | 4.7 % | 47.2 / 47.3 ns |
+
+The frequency and swing errors are predictions for a code that the fit never saw. The start-up is fitted to the covering code's own five runs, so its two columns show only how well a straight line in vtune holds. The fitted capacitances are not unique (at ss_cold the varactor's upper capacitance comes out at 6.9 pF, against about 2.6 pF at tt), so only the frequency they give is judged. The model's first div8 edge after en is within 1 to 5 ns of the transistors' (doc/notes/model.md). The module's default parameters are the tt fit.
+
+`make model-records` sweeps the model with its tt parameters over every code and 41 vtune steps. Its Kvco runs from -81 to -104 MHz/V at 0.1 V to -414 to -503 MHz/V near 0.85 V, the steepest being 4.8 to 5.1 times the flattest for each code (the record in doc/notes/model.md, model).
 
 ## Layout
 
@@ -113,6 +178,8 @@ Raise test_start with limit_lo and limit_hi set. The counter opens a window of 3
 | divider | 50.5 x 30.7 um | 1547 um2 |
 | All leaf blocks | | 51215 um2 |
 
-Areas are signoff's CELL.area_um2 figures from each block's configuration in the same CI run. The top level, which places the blocks and routes the wiring between them, is not drawn, so the macro has no area yet. The counter is not through the flow yet, so it has no area or slack.
+Areas are signoff's CELL.area_um2 figures from each block's configuration in the same CI run. The top level, which places the blocks and routes the wiring between them, is not drawn, so the macro has no area yet.
+
+The counter is placed and routed on its own by the stock OpenROAD flow (flow bench, same CI run): 318 cells, not counting fillers, take 4730 um2 of a 12155 um2 core (39 % utilisation).
 
 ![Core layout](layout/osc_core.png)

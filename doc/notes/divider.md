@@ -46,7 +46,7 @@ At ss_cold with the supply already up, the operating point fails because TSPC no
 
 - divider_speed at ss_cold from 300 mV, after three attempts (first cut, two self-biased pairs, replica-biased gain stage). The whole chain still divides by exactly 8 at ss_cold in the tune bench, where the buffer gives 650 mV or more. A replica-biased gain stage gives the speed, but the offset pair after it needs a new bias loop (or no loop) to keep 60 deg of phase margin.
 - A clock that rests high is not detected. Mismatch that flips the offset pair would leave every stage's b (or q) as charge again. front_rest_offset_mv shows how far each sample is from that, and it read 78.5 to 151.8 mV over the 8 samples of the extracted divider at tt.
-- The input load on buf_out is measured by the divider_load bench (AC at 2.75 GHz, en high, 8 mismatch samples at every corner) against the 30 fF that the buffer's own row assumes. A trial run gave 21.8 fF at tt (no samples) and 15.6 to 15.9 fF over 8 samples at ss_hot_bcs. It is a small-signal figure at the self-biased operating point, not the large-signal load of a running clock.
+- The input load on buf_out is measured by the divider_load bench (AC at 2.75 GHz, en high) against the 30 fF that the buffer's own row assumes. Its row divider_input_cap runs 8 mismatch samples at tt, which gave 21.6 to 22.3 fF in the CI run of commit 394933b. A trial run at ss_hot_bcs gave 15.6 to 15.9 fF over 8 samples. It is a small-signal figure at the self-biased operating point, not the large-signal load of a running clock.
 
 ## Layout
 

@@ -46,7 +46,7 @@ Note that the flow carries the SDC from stage to stage through `write_sdc`, whic
 
 ## Results
 
-Every figure below comes from one run of `signoff sim signoff/dubhe_tank.toml flow` on the files as they stand beside this note. Runs of `python3 tools/flow.py` on the same files gave the same figures.
+Every figure below comes from the flow bench of the CI run of commit 394933b, whose log gave the same figures as the first runs of `signoff sim signoff/dubhe_tank.toml flow` and `python3 tools/flow.py` on the same files.
 
 | Figure | Value |
 |---|---|
@@ -55,7 +55,7 @@ Every figure below comes from one run of `signoff sim signoff/dubhe_tank.toml fl
 | Standard-cell area | 4,730 um2 (39 % of the core) |
 | Detailed-route violations | 0 |
 | Antenna nets | 0 |
-| Flow run time | 65 s |
+| Flow run time | 62 s in the CI run, 65 s alone |
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|

@@ -13,7 +13,7 @@ The oscillation is the series resonance of the off-core inductor between the gat
 
 n is the band code {band1, band0}, L is the 5 nH inductor and C_BLOCK the 15 pF of cb. C_var is the varactor array's capacitance averaged over the tank swing, so it carries the large-signal shift. v is the varactor gate voltage, which follows vtune through one pole whose frequency runs linearly from POLE_LOW at 0.1 V to POLE_HIGH at 1.1 V.
 
-The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en rises, the envelope grows as exp(t / GROWTH) up to 70 % of that swing and then approaches it as exp(-t / SETTLE), passing 90 % at STARTUP + STARTUP_SLOPE (v - 0.6). clk_out toggles at f once the envelope passes 40 %, and div8 is clk_out divided by 8. That share is set by hand, not fitted: it puts the model's first div8 edge within 2 ns of the transistors' at ff_hot_wcs (code 0, vtune 0.6 V, first edge at about 32.5 ns against 34.4 ns in the model). With en low, both clocks stop low, the divider's count is cleared, and freq_hz reads 0.
+The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en rises, the envelope grows as exp(t / GROWTH) up to 70 % of that swing and then approaches it as exp(-t / SETTLE), passing 90 % at STARTUP + STARTUP_SLOPE (v - 0.6). clk_out toggles at f once the envelope passes 40 %, and div8 is clk_out divided by 8. That share is set by hand, not fitted. In the CI run of commit 394933b (covering code, vtune 0.6 V) the transistors' first div8 edge came 30.0 ns after en at tt, 30.6 ns at ff_hot_wcs and 37.5 ns at ss_cold, where the model's first edge, worked out from each corner's fit, comes at about 30.9, 33.1 and 32.2 ns. The model therefore places the first div8 edge within 1 to 5 ns, and early at ss_cold, where the slow divider needs more swing. With en low, both clocks stop low, the divider's count is cleared, and freq_hz reads 0.
 
 ## Fitting
 
@@ -39,11 +39,11 @@ The frequency of the covering code is a true prediction, because none of its run
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the model bench on the extracted blocks (`signoff sim signoff/dubhe_tank.toml model --corner tt`, on the tree of the commit that added the model). That run's record is kept as `tests/cases/model_runs_tt.json`, and its figures were freq_error_pct 0.042, fit_error_pct 0.036, amp_error_pct 1.34, start-up 41.66 ns against 41.55 ns.
+The module's default parameters are the tt fit of the model bench on the extracted blocks (`signoff sim signoff/dubhe_tank.toml model --corner tt`, on the working tree that became commit 2807ff3). That run's record is kept as `tests/cases/model_runs_tt.json`, and its figures were freq_error_pct 0.042, fit_error_pct 0.036, amp_error_pct 1.34, start-up 41.66 ns against 41.55 ns. The CI run of commit 394933b printed the same tt fit and figures.
 
 ## Records on the model
 
-`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). The run of the commit that added it gave:
+`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit 394933b (whose later changes are comments only) gave:
 
 | Code | f over 0.1 to 1.1 V | Kvco, flattest to steepest | Steepest over flattest | Swing | Start-up |
 |---|---|---|---|---|---|

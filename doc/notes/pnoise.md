@@ -30,7 +30,7 @@ You run it at one corner with `signoff sim CONFIG pnoise --corner tt`. It takes 
 
 ## Results on the extracted core
 
-These figures are from the pnoise bench in the sign-off run of `signoff/dubhe_tank.toml` in the CI run of commit 7d54879 (doc/ci_run.md), with every drawn block extracted and every MOS on the tank in the kit's RF mode. Every one is an estimate.
+These figures are from the pnoise bench in the sign-off run of `signoff/dubhe_tank.toml` in the CI run of commit 394933b (doc/ci_run.md), and were the same in the run of commit 7d54879, with every drawn block extracted and every MOS on the tank in the kit's RF mode. Every one is an estimate.
 
 | Corner | pn_1mhz_dbc | Leeson | FM | Q | F (dB) | Ps (uW) | Kvco (MHz/V) | Code, vtune |
 |---|---|---|---|---|---|---|---|---|
