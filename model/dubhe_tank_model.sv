@@ -100,26 +100,21 @@ module dubhe_tank_model #(
 
     assign band_code = {30'd0, band1, band0};
 
-    // Follow vtune through the feed pole, settled at time zero
+    // Start with vtune settled and the tank off
     initial begin
+        envelope   = 0.0;
+        en_time_ns = -1.0;
         #0;
         vtune_gate = vtune;
     end
+
+    // Step the vtune pole and the envelope after en
+    // The rise of en is taken in the same process as the envelope, so that an en edge on a
+    // step never meets the time of the previous rise.
     always begin
         #(StepNs);
         vtune_gate = vtune_gate + (vtune - vtune_gate)
                    * (1.0 - $exp(-2.0 * Pi * pole_hz(vtune_gate) * StepNs * 1.0e-9));
-    end
-
-    // Grow the envelope after en
-    // The rise of en is taken in the same process as the envelope, so that an en edge on a
-    // step never meets the time of the previous rise.
-    initial begin
-        envelope   = 0.0;
-        en_time_ns = -1.0;
-    end
-    always begin
-        #(StepNs);
         if (!en) begin
             envelope   = 0.0;
             en_time_ns = -1.0;

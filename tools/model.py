@@ -258,7 +258,6 @@ def judge(record, folder):
     print(f"pole_high_mhz = {params['POLE_HIGH_HZ'] / 1e6:.3f}")
 
 
-
 def main(argv):
     # Refit and rerun the model from a stored record, or make the record first
     if len(argv) == 2 and argv[0] == "--runs":

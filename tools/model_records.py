@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "record_bench.sv", ROOT / "model" / "dubhe_tank_model.sv")
 RECORD_LINE = re.compile(
@@ -45,9 +48,12 @@ def parse_records(text):
 
 def kvco_mhz_per_v(volts, frequencies_hz):
     """Kvco between neighbouring tuning steps, at the steps' midpoints."""
-    volts = np.asarray(volts, dtype=float)
-    frequencies = np.asarray(frequencies_hz, dtype=float)
-    return 0.5 * (volts[1:] + volts[:-1]), np.diff(frequencies) / np.diff(volts) / 1e6
+    volts = [float(value) for value in volts]
+    steps = list(zip(volts[:-1], frequencies_hz[:-1], volts[1:], frequencies_hz[1:]))
+    middles = np.array([0.5 * (low + high) for low, _, high, _ in steps])
+    kvco = np.array([measure.kvco_hz_per_v(f_low, low, f_high, high) / 1e6
+                     for low, f_low, high, f_high in steps])
+    return middles, kvco
 
 
 def summary(records):

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
+import model_records  # noqa: E402
 import tank  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_bcs", "ff_hot_wcs")
@@ -36,6 +37,12 @@ def model_run(spec, corner):
     return record, params, int(cover.group(1))
 
 
+def code_curve(record, code):
+    """Tuning voltages and frequencies of one code's runs, in vtune order."""
+    return zip(*sorted((run["vtune"], run["f_hz"]) for run in record["points"]
+                       if run["code"] == code))
+
+
 def tuning_plot(spec, corners, path):
     figure, panels = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.6), dpi=100,
                                   sharey=True)
@@ -43,9 +50,7 @@ def tuning_plot(spec, corners, path):
     for axes, corner in zip(panels, corners):
         record, params, cover = model_run(spec, corner)
         for code in range(4):
-            runs = sorted((run["vtune"], run["f_hz"]) for run in record["points"]
-                          if run["code"] == code)
-            volts, frequencies = zip(*runs)
+            volts, frequencies = code_curve(record, code)
             marker, = axes.plot(volts, np.array(frequencies) / 1e9, "o", markersize=4,
                                 label=f"code {code}" + (" (held out)" if code == cover else ""))
             axes.plot(fine, model.tank_freq_hz(params, code, fine) / 1e9, "-", linewidth=1,
@@ -112,10 +117,7 @@ def kvco_table(spec):
     for corner in CORNERS:
         record, _, _ = model_run(spec, corner)
         for code in range(4):
-            runs = sorted((run["vtune"], run["f_hz"]) for run in record["points"]
-                          if run["code"] == code)
-            volts, frequencies = zip(*runs)
-            slopes = np.diff(frequencies) / np.diff(volts) / 1e6
+            _, slopes = model_records.kvco_mhz_per_v(*code_curve(record, code))
             lines.append(f"| {corner} | {code} | " + ", ".join(f"{value:.0f}" for value in slopes)
                          + " |")
     return lines
