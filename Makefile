@@ -37,13 +37,15 @@ build/extracted/%.merged.spice: build/layout/%.gds cells/%.spice signoff/%.toml 
 	signoff extract -D merged= signoff/$*.toml $*
 	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
-# Measurement tests, the project's own layout rules, counter lint and the d_cosim smoke run
+# Measurement tests, the project's own layout rules, the isolated well's model sizes, counter lint and the
+# d_cosim smoke run
 test: model layout extract
 	python3 tests/run_tests.py
 	@for gds in $(LAYOUTS); do \
 		echo "python3 tools/layout_rules.py $$gds"; \
 		python3 tools/layout_rules.py $$gds || exit 1; \
 	done
+	python3 tools/well_box.py build/layout/osc_core.gds netlist/dubhe_tank.spice benches/core_za.sp
 	$(MAKE) -C rtl lint
 	ngspice -b tests/cases/cosim_smoke.sp
 

@@ -14,8 +14,9 @@ XMTD ntail ntail 0 0 sg13_lv_nmos w=8u l=1u
 XRTL ntail vtail 0 rppd w=1u l=8u
 XCTL vtail 0 cap_cmim w=20u l=20u
 
-* core, its gate biased only through its own gate resistor
-Xdut ind_gate vgate vtail vdd 0 osc_core
+* core, its gate biased only through its own gate resistor, and its isolated well's junctions as in the macro netlist
+Xdut ind_gate vgate vtail vdd 0 source osc_core
+Xwell source vdd 0 isolbox w=51.36u l=12.86u
 Iprobe 0 ind_gate dc 0 ac 1
 
 .control

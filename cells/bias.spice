@@ -10,7 +10,7 @@ XRC nref iref vss rppd w=1u l=17u ; 4.5 kOhm, 0.22 V keeps the mirror units 80 m
 * The diode sits near 0.7 V at ss_cold, which leaves no room for a cascode, so this output is plain.
 XRS1 vdd s1 vss rppd w=2u l=5u ; degeneration of two units
 XM11 ntail nref s1 vdd sg13_lv_pmos w=96u l=1u ng=12 ; two mirror units, 0.24 V above V_DSAT at ss_cold
-XMTD ntail ntail vss vss sg13_lv_nmos w=8u l=1u ; diode, one finger of the core tail, 4.8 mA with 48 fingers; 8 um2 for matching
+XMTD ntail ntail vss vss sg13_lv_nmos w=8u l=1u ; diode, one finger of the core tail, 4.2 mA with 42 fingers; 8 um2 for matching
 XRTL ntail vtail vss rppd w=1u l=8u ; 2 kOhm with the cap filters the diode noise ahead of the tail
 XCTL vtail vss cap_cmim w=20u l=20u ; 0.6 pF
 

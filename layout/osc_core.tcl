@@ -7,9 +7,9 @@ set m1_group_fingers 16
 set m1_groups 5
 set mt_w 8
 set mt_l 1
-set mt_row_fingers 24
+set mt_row_fingers 21
 set c1_side 23.5
-set c2_unit 18.5
+set c2_unit 16.0
 set c2_grid 2
 set cd_unit 30
 set cd_grid 4
@@ -31,6 +31,11 @@ set gate_bar 2.0
 set drop 2.0
 set link 4.0
 set cap_gap 0.6
+
+# isolated p-well of M1: n-well ring and nBuLay, sized to the isolbox of the macro netlist
+set ring_gap 0.4
+set ring 1.05
+set ring_clear 0.5
 
 # Start from an empty top cell, because load would read the last run's osc_core.mag
 drc off
@@ -70,6 +75,13 @@ proc tie {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# Paint an n-well tie: n+ diffusion with contacts under Metal1
+proc well_tie {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
 # Place a generated device with its origin on x y, return the cell definition
@@ -163,6 +175,33 @@ for {set index 0} {$index <= $m1_groups} {incr index} {
     tie $x $tie_south [expr {$x + $tie}] $tie_north
 }
 
+# Isolate the array's p-well: nBuLay under the whole box, an n-well ring with its tie around the
+# ties. The array's ties then carry M1's body, which the source plates join.
+set well_west [expr {-$ring_gap - $ring}]
+set well_east [expr {$row_length + $ring_gap + $ring}]
+set well_south [expr {$tie_south - $ring_gap - $ring}]
+set well_north [expr {$tie_north + $ring_gap + $ring}]
+rect dnwell $well_west $well_south $well_east $well_north
+set inner_west [expr {$well_west + $ring}]
+set inner_east [expr {$well_east - $ring}]
+set inner_south [expr {$well_south + $ring}]
+set inner_north [expr {$well_north - $ring}]
+rect nwell $well_west $well_south $inner_west $well_north
+rect nwell $inner_east $well_south $well_east $well_north
+rect nwell $well_west $well_south $well_east $inner_south
+rect nwell $well_west $inner_north $well_east $well_north
+set tap_in [expr {($ring - $tie) / 2.0}]
+set tap_west [expr {$well_west + $tap_in}]
+set tap_east [expr {$well_east - $tap_in}]
+set tap_south [expr {$well_south + $tap_in}]
+set tap_north [expr {$well_north - $tap_in}]
+well_tie $tap_west $tap_south [expr {$tap_west + $tie}] $tap_north
+well_tie [expr {$tap_east - $tie}] $tap_south $tap_east $tap_north
+well_tie $tap_west $tap_south $tap_east [expr {$tap_south + $tie}]
+well_tie $tap_west [expr {$tap_north - $tie}] $tap_east $tap_north
+puts "osc_core: isolated well [format %.2f [expr {$well_east - $well_west}]] by\
+    [format %.2f [expr {$well_north - $well_south}]] um with a $ring um ring"
+
 # Set the strap heights. Sources (even stripes) take the outer part of each finger and
 # leave the array sideways on Metal2; drains (odd stripes) take the inner part and run
 # east on Metal3. The drains keep out of the gate bar's shadow.
@@ -244,7 +283,10 @@ rect m2 [expr {$rg_x - 0.15}] [expr {$rg_top - 0.15}] [expr {$rg_x + 0.15}] $hea
 stack 2 5 [expr {$rg_x - 0.36}] [expr {$heads - 0.36}] [expr {$rg_x + 0.36}] [expr {$heads + 0.36}]
 rect via5 [expr {$rg_x - 0.31}] [expr {$heads - 0.31}] [expr {$rg_x + 0.31}] [expr {$heads + 0.31}]
 
-# Place the two tail rows below the array, each over its own tie rail
+# Place the two tail rows below the array and the vss strip south of the well, each row over
+# its own tie rail. The rows keep 1 um of N+ from the nBuLay (NBL.e).
+set south_strip_high [expr {$well_south - $ring_clear}]
+set south_strip_low [expr {$south_strip_high - $tie}]
 set mt_pitch [expr {$mt_l + 0.38}]
 set mt_width [expr {$mt_row_fingers * $mt_pitch + 0.3}]
 set mt_left 7.0
@@ -252,7 +294,7 @@ set mt_right [expr {$mt_left + $mt_width}]
 set spine 3.5
 set vtail_x [expr {$mt_right + 0.5}]
 set rows {}
-foreach {name row_top} {xmt_upper -1.3 xmt_lower -10.6} {
+foreach {name row_top} {xmt_upper -3.7 xmt_lower -13.0} {
     set bottom [expr {$row_top - $mt_w}]
     device sg13_lv_nmos $name [expr {$mt_left + $mt_width / 2.0}] [expr {$row_top - $mt_w / 2.0 + 0.095}] \
         w $mt_w l $mt_l nf $mt_row_fingers topc 1 botc 0 {*}$fet_options
@@ -278,18 +320,23 @@ set vtail_low [expr {[lindex $rows 2] + 0.02}]
 set vtail_high [expr {[lindex $rows 0] + 0.32}]
 rect m2 [expr {$vtail_x - 0.2}] $vtail_low [expr {$vtail_x + 0.2}] $vtail_high
 
-# Draw the vss spine west of the tail, from the array's south tie to the lower tie rail
-tie $spine [expr {$tie_low - 1.0}] [expr {$spine + 0.8}] -$tie_gap
+# Draw the vss spine west of the tail, from the strip south of the well to the lower tie rail
+tie $spine [expr {$tie_low - 1.0}] [expr {$spine + 0.8}] $south_strip_high
 
 # Draw the south source plate on Metal2 under the lower row and over both tail rows,
 # 0.6 um short of the vtail link, and join it to C1's bottom plate in the west
 set source_west -1.8
 set link_west [expr {$c1_east + 0.3}]
-rect m2 $source_west -0.5 $row_length $source_high
+rect m2 $source_west $tie_south $row_length $source_high
 rect m2 $source_west [expr {$mt_bottom + 0.2}] [expr {$mt_right - 0.1}] -0.5
 rect m2 $link_west -14.5 $source_west $source_high
 stack 2 5 $link_west -14.5 $source_west 1.0
 rect m5 [expr {$c1_east - 0.5}] -7.5 $link_west 1.0
+
+# Join the array's south and north ties, which hold M1's body, to the source plates
+foreach {low high} [list $tie_south -$tie_gap [expr {$top + $tie_gap}] $tie_north] {
+    rect via1 0.06 [expr {$low + 0.08}] [expr {$row_length - 0.06}] [expr {$high - 0.08}]
+}
 
 # Draw the north source plate on Metal2 to Metal5 over the upper row's sources, and
 # join it to C1's bottom plate
@@ -305,11 +352,11 @@ set c2_size [cap_array xc2 $c2_unit $c2_grid 0.0 $c2_south]
 topvia 0.8 [expr {$plate_high - 1.3}] [expr {$c2_size - 0.8}] [expr {$plate_high - 0.2}]
 rect m6 0.8 [expr {$plate_high - 1.67}] [expr {$c2_size - 0.8}] [expr {$c2_south + 1.8}]
 
-# Tie C2's bottom plates to the array's ties through a column west of C2
-set column_x1 [expr {$source_west + 0.3}]
-set column_x2 [expr {$column_x1 + 0.8}]
-tie $column_x1 [expr {$top + $tie_gap}] 0.0 $tie_north
-tie $column_x1 [expr {$top + $tie_gap}] $column_x2 [expr {$c2_south + 1.0}]
+# Tie C2's bottom plates to vss through a Metal1 column west of the well, which meets the
+# gate resistor's guard ring and its strap to the spine
+set column_x2 [expr {$well_west - $ring_clear}]
+set column_x1 [expr {$column_x2 - 0.8}]
+rect m1 $column_x1 [expr {$rg_y - 0.2}] $column_x2 [expr {$c2_south + 1.0}]
 stack 1 5 $column_x1 [expr {$c2_south + 0.1}] $column_x2 [expr {$c2_south + 1.0}]
 rect m5 $column_x1 [expr {$c2_south + 0.1}] 0.5 [expr {$c2_south + 1.0}]
 
@@ -331,9 +378,16 @@ rect m3 $east_end $drain_low [expr {$rd_x - 0.305}] [mirror $drain_low]
 set vdd_low [expr {$rd_low - 2.5}]
 rect m3 [expr {$rd_x + 0.305}] $vdd_low [expr {$rd_x + 1.3}] $rd_low
 
-# Join the array's south tie to the drain resistor's guard ring
-tie $row_length $tie_south [expr {$rd_x - 2.0}] -$tie_gap
-rect m1 [expr {$rd_x - 2.0}] $tie_south [expr {$rd_x - 1.3}] -$tie_gap
+# Draw the vss strip south of the well from the spine to the drain resistor's guard ring
+tie $spine $south_strip_low [expr {$rd_x - 2.0}] $south_strip_high
+rect m1 [expr {$rd_x - 2.0}] $south_strip_low [expr {$rd_x - 1.3}] $south_strip_high
+
+# Feed the well's ring from vdd on Metal4, from its south-east corner to the drain resistor's vdd end
+set ring_tap_low [expr {$tap_south}]
+set ring_tap_high [expr {$tap_south + $tie}]
+stack 1 4 [expr {$tap_east - 1.2}] $ring_tap_low $tap_east $ring_tap_high
+rect m4 [expr {$tap_east - 1.2}] $ring_tap_low [expr {$rd_x + 0.675}] $ring_tap_high
+rect via3 [expr {$rd_x + 0.385}] [expr {$ring_tap_low + 0.06}] [expr {$rd_x + 0.595}] [expr {$ring_tap_high - 0.06}]
 
 # Place XCD east of everything and run the drain to it on a TopMetal1 bus from the east link
 set cg_size [expr {$cg_grid * ($cg_unit + 1.2 + $cap_gap) - $cap_gap}]
@@ -372,6 +426,7 @@ pin vgate m2 [expr {$rg_x - 0.15}] [expr {$rg_bottom - 0.35}] [expr {$rg_x + 0.1
 pin vtail m2 [expr {$vtail_x - 0.2}] $vtail_low [expr {$vtail_x + 0.2}] [expr {$vtail_low + 0.4}] 3
 pin vdd m3 [expr {$rd_x + 0.305}] $vdd_low [expr {$rd_x + 1.3}] [expr {$vdd_low + 1.0}] 4
 pin vss m1 $spine [expr {$tie_low - 1.0}] [expr {$spine + 0.8}] $tie_low 5
+pin source m2 $source_west [expr {$source_high - 1.0}] [expr {$source_west + 1.0}] $source_high 6
 
 # Write the cell views and the GDS
 select top cell

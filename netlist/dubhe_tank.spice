@@ -4,7 +4,7 @@
 .subckt dubhe_tank vdd vddd vss iref en band0 band1 vtune ind_gate ind_tune clk_out div8
 * blocks
 Xbias iref en vgate vtail vbuf vdd vss bias
-Xcore ind_gate vgate vtail vdd vss osc_core
+Xcore ind_gate vgate vtail vdd vss core_source osc_core
 Xvaractor ind_tune vtune vgate vss varactor
 Xbank ind_gate ind_tune band0 band1 vdd vss band_bank
 Xbuffer ind_gate vbuf buf_out vdd vss buffer
@@ -16,6 +16,10 @@ Cw_tune ind_tune vss 15f
 Cw_buf buf_out vss 15f
 Cw_vgate vgate vss 10f
 Cw_vtail vtail vss 20f
+
+* junctions of M1's isolated p-well, which the extraction leaves out
+* The box is the drawn nBuLay of layout/osc_core.tcl, whose n-well ring is 1.05 um wide as the kit's model assumes.
+Xcore_well core_source vdd vss isolbox w=51.36u l=12.86u
 .ends dubhe_tank
 
 * off-core tank inductor
