@@ -29,7 +29,7 @@ Cdiv div8 0 20f
 set wr_singlescale
 set wr_vecnames
 * Save every node of the device table in tools/stress.py, and no other.
-set nodes = ( ind_gate xdut.xcore.drain xdut.xcore.source xdut.vtail xdut.xbuffer.bg
+set nodes = ( ind_gate xdut.xcore.drain xdut.core_source xdut.vtail xdut.xbuffer.bg
 + xdut.buf_out xdut.vbuf xdut.xbank.drain0 xdut.xbank.drain1 xdut.xbank.gdrain0 xdut.xbank.gdrain1 band0 band1
 + xdut.xvaractor.gates vdd )
 save $nodes

@@ -22,7 +22,7 @@ F0 = 2.75e9
 NODES = {
     "ind_gate": (0.9, 0.8),
     "xdut.xcore.drain": (1.2, 0.0),
-    "xdut.xcore.source": (0.35, 0.1),
+    "xdut.core_source": (0.35, 0.1),
     "xdut.vtail": (0.6, 0.0),
     "vdd": (1.2, 0.0),
     "xdut.xbuffer.bg": (1.2, 0.9),

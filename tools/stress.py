@@ -20,8 +20,8 @@ RUNS = ("stress_c0_v0.1.txt", "stress_c0_v1.1.txt", "stress_c3_v0.1.txt", "stres
 # The varactor's drain, source and well are all on vss, so its V_GS is the gate-to-well voltage.
 DEVICES = (
     # name           drain                gate                    source
-    ("m1",            "xdut.xcore.drain",  "ind_gate",             "xdut.xcore.source"),
-    ("core_tail",     "xdut.xcore.source", "xdut.vtail",           GROUND),
+    ("m1",            "xdut.xcore.drain",  "ind_gate",             "xdut.core_source"),
+    ("core_tail",     "xdut.core_source", "xdut.vtail",           GROUND),
     ("follower",      "vdd",               "xdut.xbuffer.bg",      "xdut.buf_out"),
     ("follower_tail", "xdut.buf_out",      "xdut.vbuf",            GROUND),
     ("switch0",       "xdut.xbank.drain0", "band0",                GROUND),
