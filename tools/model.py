@@ -196,7 +196,12 @@ def error_pct(model, transistor):
 def gather(vddd, folder):
     """Tune transients of every code at the five tuning steps, and the vtune poles."""
     points = [(code, volts) for code in range(4) for volts in tank.VTUNE_STEPS]
-    results = tune.transients(points, vddd)
+
+    # The middle steps first: the tune bench runs every code's ends first, so where the two
+    # benches run side by side, the ends are more likely finished and taken from it by then
+    ends = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+    order = sorted(points, key=lambda point: point[1] in ends)
+    results = tune.transients(order, vddd)
     missing = [point for point in points if "f_mhz" not in results[point]]
     if missing:
         raise ModelError(f"no settled frequency at {missing}")

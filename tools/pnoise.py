@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,10 @@ AC_TOLERANCE_HZ = 5e6
 TRAN_TOLERANCE_HZ = 10e6
 MAX_AC_RUNS = 4
 MAX_TRAN_RUNS = 3
+# Transient over AC frequency near 2.75 GHz: 0.959 to 0.967 at the sign-off corners in the CI run
+# of commit 361936d. The first AC search aims off the target by it, and a miss aims by the shift
+# that the miss measured.
+SHIFT_START = 0.963
 T_ENABLE = 2e-9
 THERMAL_RANGE = (0.8, 1.25)
 
@@ -345,16 +350,18 @@ def main():
     progress("poly resistors give " + ", ".join(
         f"{kind} {ratio:.4f}" for kind, ratio in resistor_ratios.items()) + " times 4kTR")
 
-    # Take every code's AC range from the zin sweep
-    folder, _ = spice_run.run("benches/zin.sp", {}, "zin")
+    # Take every code's AC range from the zin sweep, the same deck as the tune bench's AC run
+    folder, _ = spice_run.run("benches/zin.sp", {}, "zin", shared=True)
     zin_ranges = tank.code_ranges(tank.load_all(folder))
     known = {code: dict(zip(tank.VTUNE_STEPS, frequencies))
              for code, frequencies in zin_ranges.items()}
     points = {}
 
     # Aim the AC search off the target by the large-signal shift until the transient lands on it.
-    # The code is the one that covers the band once the AC ranges are scaled by that shift.
-    shift = 1.0
+    # The code is the one that covers the band once the AC ranges are scaled by that shift. The
+    # two Kvco transients, 50 mV either side, run beside each aimed transient, and are used once
+    # it lands.
+    shift = SHIFT_START
     for attempt in range(MAX_TRAN_RUNS):
         ac_target = TARGET_HZ / shift
         code = choose_code({code: [shift * f for f in frequencies]
@@ -370,20 +377,24 @@ def main():
         if (code, volts) not in points:
             frequency_at(volts)
         point = points[(code, volts)]
-        f_tran, power = transient(code, volts, point["re_tank_ohm"])
-        progress(f"code {code}, vtune {volts:.4f} V: transient settles at "
-                 f"{f_tran / 1e9:.4f} GHz with {power * 1e6:.1f} uW in the tank")
-        if abs(f_tran - TARGET_HZ) <= TRAN_TOLERANCE_HZ:
+        low, high = volts - KVCO_STEP_V, volts + KVCO_STEP_V
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            runs = [pool.submit(transient, code, v, point["re_tank_ohm"])
+                    for v in (volts, low, high)]
+            f_tran, power = runs[0].result()
+            progress(f"code {code}, vtune {volts:.4f} V: transient settles at "
+                     f"{f_tran / 1e9:.4f} GHz with {power * 1e6:.1f} uW in the tank")
+            landed = abs(f_tran - TARGET_HZ) <= TRAN_TOLERANCE_HZ
+            if landed:
+                (f_low, _), (f_high, _) = runs[1].result(), runs[2].result()
+        if landed:
             break
         shift = f_tran / f_ac
     else:
         raise EstimateError(f"no transient within {TRAN_TOLERANCE_HZ / 1e6:g} MHz of "
                             f"{TARGET_HZ / 1e9:.4f} GHz after {MAX_TRAN_RUNS} runs")
 
-    # Kvco from transients on either side, since the PLL sees the large-signal slope
-    low, high = volts - KVCO_STEP_V, volts + KVCO_STEP_V
-    f_low, _ = transient(code, low, point["re_tank_ohm"])
-    f_high, _ = transient(code, high, point["re_tank_ohm"])
+    # Kvco from the transients on either side, since the PLL sees the large-signal slope
     kvco = measure.kvco_hz_per_v(f_low, low, f_high, high)
     kvco_ac = measure.kvco_hz_per_v(ac_point(code, low)["f_hz"], low,
                                     ac_point(code, high)["f_hz"], high)

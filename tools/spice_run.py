@@ -1,6 +1,8 @@
 """Run one ngspice deck of a command bench."""
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = ROOT / "netlist" / "dubhe_tank.spice"
 ERROR_MARKS = ("Error", "error:", "Fatal", "doAnalyses", "too small", "singular")
+
+# Finished runs that another bench of the same signoff run may take instead of simulating the same
+# deck again, kept in the run's own spec folder, which signoff empties at every run
+SHARED_FOLDER = "shared_runs"
+DONE_MARK = "done"
 
 
 class SimulationError(RuntimeError):
@@ -63,12 +70,76 @@ def compose(template, params, title):
     return "\n".join(parts) + "\n"
 
 
-def run(template, params, name, timeout_s=1800):
+def deck_key(deck_text, spiceinit_text):
+    """Key of what a deck simulates: its title line, blank lines and comment lines don't count."""
+    lines = [line.rstrip() for line in deck_text.splitlines()[1:]]
+    kept = [line for line in lines if line and not line.lstrip().startswith("*")]
+    text = spiceinit_text + "\n----\n" + "\n".join(kept)
+    return hashlib.sha256(text.encode()).hexdigest()[:32]
+
+
+def shared_root(folder):
+    """The shared-run folder of a signoff run, or None where the run folder is not under a spec
+    folder (the corner's folder is spec/BENCH/CORNER)."""
+    spec = folder.parent.parent
+    return spec / SHARED_FOLDER if spec.name == "spec" else None
+
+
+def _link_files(source, target):
+    for path in sorted(source.iterdir()):
+        if path.is_file() and path.name not in ("run.sp", ".spiceinit", DONE_MARK):
+            destination = target / path.name
+            if destination.exists():
+                destination.unlink()
+            try:
+                os.link(path, destination)
+            except OSError:
+                shutil.copy2(path, destination)
+
+
+def take_shared(root, key, folder):
+    """Copy a finished run of the same deck into folder; its ngspice output, or None."""
+    entry = root / key
+    if not (entry / DONE_MARK).is_file():
+        return None
+    _link_files(entry, folder)
+    return (folder / "run.log").read_text()
+
+
+def publish_shared(root, key, folder):
+    """Offer a finished run to the other benches; the first to publish a key keeps it."""
+    root.mkdir(parents=True, exist_ok=True)
+    entry = root / key
+    if entry.exists():
+        return
+    scratch = root / f".{key}.{os.getpid()}"
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir()
+    _link_files(folder, scratch)
+    (scratch / DONE_MARK).write_text(f"{folder}\n")
+    try:
+        os.rename(scratch, entry)
+    except OSError:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+
+def run(template, params, name, timeout_s=1800, shared=False):
+    """Run one deck in its own folder. With shared, a finished run of a deck that simulates the
+    same (same kit corner, cells, netlist and values) in another bench of the same signoff run is
+    taken instead of simulating it again, and this run is offered to the others."""
     folder = run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / "run.sp"
     deck.write_text(compose(template, params, f"{name} of {Path(template).stem}"))
+    root = shared_root(folder.parent) if shared else None
+    key = deck_key(deck.read_text(), (folder / ".spiceinit").read_text()) if root else None
+    if root is not None:
+        output = take_shared(root, key, folder)
+        if output is not None:
+            log(f"{name}: the same deck already ran in this signoff run; its result is taken "
+                f"from {(root / key / DONE_MARK).read_text().strip()}")
+            return folder, output
     log(f"running {name} ({template}, {params})")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=timeout_s)
@@ -79,4 +150,6 @@ def run(template, params, name, timeout_s=1800):
     bad = [line for line in output.splitlines() if any(mark in line for mark in ERROR_MARKS)]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()}")
+    if root is not None:
+        publish_shared(root, key, folder)
     return folder, output

@@ -55,7 +55,10 @@ def run_figures(data, vddd):
 
 def transient(code, volts, vddd):
     params = {"b0": code & 1, "b1": code >> 1, "vt": volts}
-    folder, _ = spice_run.run("benches/tune_tran.sp", params, f"tran_c{code}_v{volts}")
+    # The model bench runs the same decks; whichever bench runs a deck first in a signoff run
+    # leaves it for the other
+    folder, _ = spice_run.run("benches/tune_tran.sp", params, f"tran_c{code}_v{volts}",
+                              shared=True)
     figures = run_figures(measure.read_wrdata(folder / "tran.txt"), vddd)
     progress(f"code {code}, vtune {volts} V: " + ", ".join(
         f"{name} {value:.4g}" for name, value in figures.items()))
@@ -86,7 +89,7 @@ def main():
     top_volts, bottom_volts = tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1]
 
     # Show the AC prediction beside the transient choice
-    folder, _ = spice_run.run("benches/zin.sp", {}, "ac")
+    folder, _ = spice_run.run("benches/zin.sp", {}, "ac", shared=True)
     ranges = tank.code_ranges(tank.load_all(folder))
     code, margin = tank.covering_code(ranges)
     progress(f"AC predicts code {code} with {margin:.1f} MHz margin")
