@@ -21,7 +21,8 @@ Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f
 
-.option method=gear reltol=1e-4
+* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,8 @@ Cclk_high clk_high 0 50f
 Cdiv_low div8_low 0 20f
 Cdiv_high div8_high 0 20f
 
-.option method=gear reltol=1e-4
+* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,7 +36,8 @@ Xind_b gate_b tune_b inductor
 Cclk_b clk_b 0 50f
 Cdiv_b div_b 0 20f
 
-.option method=gear reltol=1e-4
+* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,7 +24,8 @@ Cdiv div8 0 20f
 
 * A 1e-3 tolerance moves the carrier by about 0.3 % and the swing and mean currents by less,
 * far inside this bench's margins; it halves the run.
-.option method=gear reltol=1e-3
+* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -64,7 +64,8 @@ Cc0 c0 0 5f
 
 * A 1e-3 tolerance moves the carrier by about 0.3 %, the same in every window of a run, which
 * the figures of this bench compare with each other; it halves the run.
-.option method=gear reltol=1e-3
+* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
+.option method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
