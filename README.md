@@ -1,8 +1,8 @@
 # dubhe-tank
 
-dubhe-tank is a single-ended S-band VCO hard macro for IHP SG13G2. It tunes 2.60 to 2.85 GHz from one of four band codes at every corner, with an estimated phase noise of -109 dBc/Hz at 1 MHz from 2.75 GHz. It gives the transmit PLL a full-swing clock and a divide-by-8 clock, and it counts its own frequency against limit pins for a production tester that has only a 100 MHz clock and digital pins.
+dubhe-tank is a single-ended S-band VCO hard macro for IHP SG13G2. It tunes 2.60 to 2.85 GHz from one of four band codes at every corner, with an estimated phase noise of -108.9 dBc/Hz or better at 1 MHz from 2.75 GHz. It gives the transmit PLL a full-swing clock and a divide-by-8 clock, and it counts its own frequency against limit pins for a production tester that has only a 100 MHz clock and digital pins.
 
-The core is an sg13_lv NMOS in common source with cap_cmim feedback, which shows a negative resistance at its gate. A series tank hangs from the gate: an off-core 5 nH inductor, then accumulation-mode varactors behind a DC block and a 2-bit band bank whose units sit on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node to the gate bias, so vtune steps do not drag the core out of its working range. A PMOS cascode mirror biases the core, a source follower buffers the gate, and a self-biased inverter front end drives three TSPC divide-by-2 stages, which are reset only while their clock stops. The test-mode counter is SystemVerilog.
+The core is an sg13_lv NMOS in common source with cap_cmim feedback, which shows a negative resistance at its gate. The NMOS sits in an isolated p-well (nBuLay under an n-well ring) with its body on its source, so the body effect takes nothing from that negative resistance. A series tank hangs from the gate: an off-core 5 nH inductor, then accumulation-mode varactors behind a DC block and a 2-bit band bank whose units sit on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node to the gate bias, so vtune steps do not drag the core out of its working range. A PMOS cascode mirror biases the core, a source follower buffers the gate, and a self-biased inverter front end drives three TSPC divide-by-2 stages, which are reset only while their clock stops. The test-mode counter is SystemVerilog.
 
 ```
  iref ─┐                          vdd (rd, 4 ohm)                                     vddd
@@ -21,60 +21,61 @@ The core is an sg13_lv NMOS in common source with cap_cmim feedback, which shows
                            └──────── band_bank, tuning-side units
 ```
 
-Every MOS on the tank (M1, the core tail, the varactor units and the band switches) is simulated in the kit's RF mode, which carries its gate, bulk, well and channel losses. All six leaf blocks are drawn in Magic from the kit's generators, pass the kit's DRC and LVS, and are simulated from their extraction. The wiring between blocks and the inductor are not drawn; `netlist/dubhe_tank.spice` holds the lumped inductor (5 nH with 7.2 ohm, Q 12 at 2.75 GHz) and labelled estimates of the wiring between blocks.
+Every MOS on the tank (M1, the core tail, the varactor units and the band switches) is simulated in the kit's RF mode, which carries its gate, bulk, well and channel losses. All six leaf blocks are drawn in Magic from the kit's generators, pass the kit's DRC and LVS, and are simulated from their extraction. The wiring between blocks and the inductor are not drawn; `netlist/dubhe_tank.spice` holds the lumped inductor (5 nH with 7.2 ohm, Q 12 at 2.75 GHz), labelled estimates of the wiring between blocks, and the kit's isolbox model of the core's isolated p-well, whose junctions Magic does not extract.
 
 ## Results
 
-Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (the CI run of commit 394933b on 2026-12-25, whose check lines are copied in doc/ci_run.md), five corners, unless the row says otherwise. The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), five corners, unless the row says otherwise. The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
-| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 6.8 MHz | ff_hot_wcs | tune | extracted |
-| Same, typical corner | at least 0 MHz | 36.2 MHz | tt | tune | extracted |
-| Same, 3 mismatch samples | at least 0 MHz | 2.0 MHz | ff_hot_wcs | tune | extracted |
-| Start-up from en, both tuning ends | at most 100 ns | 47.3 ns | ff_hot_wcs | tune | extracted |
-| Negative resistance over tank loss, every code and vtune | at least 2 | 2.024 | ss_hot | zin | extracted |
-| Same, 8 mismatch samples | at least 2 | 2.187 | tt | zin | extracted |
+| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 10.1 MHz | ss_hot_bcs | tune | extracted |
+| Same, typical corner | at least 0 MHz | 27.5 MHz | tt | tune | extracted |
+| Same, 3 mismatch samples | at least 0 MHz | 9.4 MHz | ff_hot_wcs | tune | extracted |
+| Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ss_hot | tune | extracted |
+| Negative resistance over tank loss, every code and vtune | at least 2 | 2.430 | ss_hot | zin | extracted |
+| Same, 8 mismatch samples | at least 2 | 2.642 | tt | zin | extracted |
+| Same, at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (project, `signoff/low_supply_hot.toml`) | at least 2 | 2.395 | tt, wcs passives | zin | extracted |
 | Tank reactance slope | at least 0 | 39.5 ohm/GHz | ss_hot_bcs | zin | extracted |
-| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -109.1 dBc/Hz | ff_hot_wcs | pnoise | extracted |
-| Same, stretch | at most -112 dBc/Hz | -109.1 dBc/Hz (missed) | ff_hot_wcs | pnoise | extracted |
-| Buffer swing into the inverter | at least 300 mV | 679 mV | ss_hot | tune | extracted |
-| Divide ratio | 7.99 to 8.01 | 7.9999 | ss_hot | tune | extracted |
+| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -108.9 dBc/Hz | ff_hot_wcs | pnoise | extracted |
+| Same, stretch | at most -112 dBc/Hz | -108.9 dBc/Hz (missed) | ff_hot_wcs | pnoise | extracted |
+| Buffer swing into the inverter | at least 300 mV | 689 mV | ss_hot | tune | extracted |
+| Divide ratio | 7.99 to 8.01 | 8.0002 | tt | tune | extracted |
 | Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias | extracted |
 | Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias | schematic |
-| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.858 mA | tt | current | extracted |
-| Pushing (stretch) | at most 60 MHz/V | 11.6 MHz/V | ff_hot_wcs | push | extracted |
-| Test-mode count against the transistor frequency | at most 1 count | 0.29 count | ss_cold | system | extracted |
-| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.163 % | ff_hot_wcs | model | model against extracted |
+| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.329 mA | tt | current | extracted |
+| Pushing (stretch), band code 1 at vtune 0.6 V, vdd moved with vddd held | at most 60 MHz/V | 15.3 MHz/V | ff_hot_wcs | push | extracted |
+| Test-mode count against the transistor frequency | at most 1 count | 0.57 count | ss_hot_bcs | system | extracted |
+| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.182 % | ff_hot_wcs | model | model against extracted |
 | Counter testbench around the model, failed checks | 0 | 0 | tt | logic_bench | RTL and model |
 | Unknown counter outputs after reset, Icarus | 0 | 0 | tt | logic_reset | RTL |
 | Routed counter, route and antenna violations | 0 | 0 | flow | flow | routed counter |
 | Routed counter, setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.231 ns | slow | flow | routed counter |
 | Routed counter, hold slack, same | at least 0 ns | 0.114 ns | fast | flow | routed counter |
-| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0885 (missed) | ss_hot_bcs | zin | extracted |
-| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.25 MHz | ss_cold | vtune_bw | extracted |
+| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0893 (missed) | ss_hot_bcs | zin | extracted |
+| Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.22 MHz | ss_cold | vtune_bw | extracted |
 | Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed | extracted |
 | div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank | extracted |
 | clk_out rest distance from a rail, dead tank (project) | at most 100 mV | 0.005 mV | ff_hot_wcs | deadtank | extracted |
-| Frequency spread over the counting window (project) | at most 25 MHz | 0.31 MHz | ss_cold | system | extracted |
+| Frequency spread over the counting window (project) | at most 25 MHz | 0.33 MHz | ss_cold | system | extracted |
 | Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv | one kit device, as in the cell |
 | Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv | one kit device, as in the cell |
-| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.757 | ss_hot | vtune_ramp | extracted |
+| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.926 | ss_hot | vtune_ramp | extracted |
 | Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp | extracted |
-| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.928 | ss_hot_bcs | vtune_step | extracted |
-| Recovery to 1 % after the steps (project) | at most 100 ns | 7.9 ns | ss_cold | vtune_step | extracted |
-| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.344 V | tt | stress | extracted |
-| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.949 mA | tt | current | extracted |
-| Start-up, 3 mismatch samples (project) | at most 100 ns | 47.4 ns | ff_hot_wcs | tune | extracted |
+| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.975 | ss_cold | vtune_step | extracted |
+| Recovery to 1 % after the steps (project) | at most 100 ns | 8.3 ns | ss_cold | vtune_step | extracted |
+| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.349 V | ff_hot_wcs | stress | extracted |
+| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.405 mA | tt | current | extracted |
+| Start-up, 3 mismatch samples (project) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
 | Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
 
-Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six end in SIGNOFF PASS in the same CI run.
+Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six end in SIGNOFF PASS in the same CI run, and so does `signoff/low_supply_hot.toml`, which runs the zin bench at the nine crossings of the row above.
 
 | Block | Area (um2) | Row | Worst |
 |---|---|---|---|
-| osc_core | 27442 | Re Za at 2.85 GHz, core alone, at most -18 ohm | -22.5 ohm (ss_hot) |
+| osc_core | 27442 | Re Za at 2.85 GHz, core alone, at most -18 ohm | -27.6 ohm (ss_hot) |
 | varactor | 15181 | capacitance at ind_tune never falls with vtune | 0 steps |
 | band_bank | 2593 | every code adds capacitance on both tank nodes | 0 steps |
 | bias | 3989 | tail finger current 90 to 110 uA | 103.5 uA (ff_hot_wcs) |
@@ -83,11 +84,11 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the margins that no row holds (the ind_gate port budget, M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
+The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 394933b took 5710 s, 95 minutes, on this machine's 8 cores (the run's last line, `ci: finished in 5710 s`). Of that, the spec check of `signoff/dubhe_tank.toml` took 4994 s and its four planted faults 600 s (the seconds on signoff's spec and faults lines of that configuration); the build, the 289 tests and the six block configurations (51 s for the divider's spec check, 6 s or less for each other check) took the rest. The lines are copied in doc/ci_run.md. That is inside the plan's 120-minute hard limit and more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`; doc/notes/run_time.md says where the time goes and what was tried.
+`.ci/run` on a clean clone of commit 3d3c859 took 6043 s, 101 minutes, on this machine's 8 cores (the run's last line, `ci: finished in 6043 s`). Of that, the spec check of `signoff/dubhe_tank.toml` took 4963 s and its five planted faults 868 s (the seconds on signoff's spec and faults lines of that configuration); the build, the 312 tests, the six block configurations (59 s for the divider's spec check, 4 s or less for each other check) and `signoff/low_supply_hot.toml` (72 s) took the rest. The lines are copied in doc/ci_run.md. CI is refused after 7200 s, and the CI of commit 0a00e8a did not finish inside it; the tune and model benches now take each other's identical transients, pnoise runs its transients side by side, and the macro's transient decks solve with KLU (doc/notes/run_time.md). 101 minutes is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
 
 ## Ports
 
@@ -95,7 +96,7 @@ The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing i
 |---|---|---|---|
 | vdd, vddd, vss | supply | 1.08 to 1.32 V | vdd feeds bias, core and buffer; vddd feeds the divider and counter |
 | iref | input | vdd | 50 uA reference current, sunk by the bench |
-| en | input | vdd | enable, active high; switches the core and buffer tails and gates the divider clock |
+| en | input | vdd | enable, active high; switches the core and buffer tails and gates the divider clock. Raise en after vdd and the bias have settled. vgate charges the 15 pF DC block through the 5 kOhm hold resistor, a 75 ns time constant, so allow several of them after vdd enters its range. The start-up time is counted from that en edge. With en already high while vdd ramps, start-up from the ramp does not meet the 100 ns start-up row. |
 | band0, band1 | input | vdd | static band code, 0 is the highest band |
 | vtune | input | analog | 0.1 to 1.1 V from the PLL loop filter; f falls as vtune rises |
 | ind_gate, ind_tune | analog | | the two ends of the off-core 5 nH inductor |
@@ -115,7 +116,7 @@ You need the sign-off tool `signoff`, which judges the design; only its verdict 
 | `make layout` | runs every `layout/CELL.tcl` in Magic and adds the resistor layers that Magic leaves out (`build/layout/CELL.gds`) |
 | `make extract` | signoff's extraction of each drawn block, with identical parallel fingers merged (`build/extracted/CELL.merged.spice`) |
 | `make main` | the whole circuit at tt from en, with the counter in d_cosim; prints the frequency, the count, the count error and the start-up time |
-| `make test` | the tests of the measurement and layout code, the project's own LU.b and wide-metal space check on every layout, the counter lint and a d_cosim smoke run |
+| `make test` | the tests of the measurement and layout code, the project's own LU.b and wide-metal space check on every layout, the check that the isolated well's model in the netlists matches the drawn well, the counter lint and a d_cosim smoke run |
 | `make model-records` | sweeps the real-number model over every code and the whole tuning range with its typical-corner parameters (Kvco, swing, start-up) |
 | `make flow` | runs the counter through the stock OpenROAD flow alone, as its bench does |
 | `make signoff` | `signoff run` on every configuration |

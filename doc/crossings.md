@@ -1,6 +1,8 @@
 # Corner crossings
 
-The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on the committed design; the tune line is from `signoff sim crossings/crossings.toml tune --corner ss_cold_bcs --samples 0`. The divider's deadtank line is from a second run of `signoff sim crossings/crossings.toml deadtank --samples 0` after the divider's static reset was drawn; the first run of `make crossings`, on the divider before that fix, gave 12 to 170 div8 edges at four crossings.
+The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on commit 5e8c0f6 (M1 in its isolated p-well), run on 2026-12-26. The tune line at ss_cold_bcs is older: it is from `signoff sim crossings/crossings.toml tune --corner ss_cold_bcs --samples 0` on the design before the isolated p-well, as recorded in commit c3b99a4, and was not rerun.
+
+The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss and ff transistors, each with typical, wcs and bcs passives) are not here: CI runs them, through zin, in `signoff/low_supply_hot.toml` (2.395 worst, tt transistors with wcs passives, in the CI run of commit 3d3c859).
 
 | Corner | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|
@@ -14,7 +16,7 @@ The five sign-off corners pair slow transistors with low supply and fast transis
 
 | Bench and figure | Limit of its row | ss_cold_bcs | ff_cold_wcs | ff_hot_low | ff_cold_high | ss_hot_bcs_high |
 |---|---|---|---|---|---|---|
-| core_za re_za_ohm | at most -18 | -28.47 | -25.04 | -23.07 | -26.84 | -26.54 |
+| core_za re_za_ohm | at most -18 | -35.85 | -30.97 | -29.00 | -33.59 | -33.86 |
 | varactor_cv array_down_steps | 0 | 0 | 0 | 0 | 0 | 0 |
 | varactor_cv array_ratio | | 2.111 | 2.162 | 2.127 | 2.145 | 2.086 |
 | bank_steps bank_steps_down | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -22,9 +24,9 @@ The five sign-off corners pair slow transistors with low supply and fast transis
 | buffer_swing buffer_vpp_mv | at least 300 | 707.4 | 780.4 | 727.4 | 774.0 | 742.5 |
 | deadtank div8_edges | 0 | 0 | 0 | 0 | 0 | 0 |
 | divider_speed div_ratio_3g3 | 7.99 to 8.01 | no division | 7.9983 | 7.9996 | 7.9992 | 8.0000 |
-| zin negres_ratio | at least 2 | 2.315 | 2.232 | 2.055 | 2.291 | 2.282 |
-| zin band_overlap_ratio | at least 1.0962 | 1.0889 | 1.0926 | 1.0911 | 1.0905 | 1.0868 |
+| zin negres_ratio | at least 2 | 2.860 | 2.741 | 2.506 | 2.835 | 2.771 |
+| zin band_overlap_ratio | at least 1.0962 | 1.0893 | 1.0924 | 1.0921 | 1.0905 | 1.0879 |
 
 Every block works at every crossing. Two rows miss, both as at the sign-off corners and both listed in signoff/pending. The divider gives no div8 edge from 300 mV at 3.3 GHz at ss_cold_bcs, as at ss_cold (the tune bench, where the buffer gives 700 mV or more, divides by exactly 8 there). The band overlap misses 1.0962 everywhere, as at the five corners.
 
-At ss_cold_bcs, where cold slow transistors and fast passives put the band highest, the tune bench covers 2.60 to 2.85 GHz with code 3 and 13.15 MHz of margin, starts in 36.2 to 37.1 ns, gives 758 to 840 mV at the buffer and divides by 8.0000 to 8.0002. The other crossings were not run through tune.
+At ss_cold_bcs, where cold slow transistors and fast passives put the band highest, the tune bench on the design before the isolated p-well covered 2.60 to 2.85 GHz with code 3 and 13.15 MHz of margin, started in 36.2 to 37.1 ns, gave 758 to 840 mV at the buffer and divided by 8.0000 to 8.0002. The other crossings were not run through tune.

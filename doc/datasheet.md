@@ -2,7 +2,7 @@
 
 dubhe-tank is an S-band VCO hard macro for IHP SG13G2 with a band-select bank, a buffer, a divide-by-8 and a test-mode frequency counter. You connect a 5 nH inductor of Q 12 or better between ind_gate and ind_tune, choose the band code once at test, and steer vtune from the PLL loop filter.
 
-Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 394933b on 2026-12-25, whose check lines are copied in doc/ci_run.md), unless a line names another run or says model, schematic or flow. Model figures come from the real-number model fitted in the same run, and the counter's area and slack from its OpenROAD flow in the same run. Every phase-noise figure is an estimate (see below).
+Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), unless a line names another run or says model, schematic or flow. Model figures come from the real-number model fitted in the same run, and the counter's area and slack from its OpenROAD flow in the same run. Every phase-noise figure is an estimate (see below).
 
 ## Operating conditions
 
@@ -15,7 +15,7 @@ Every figure below comes from the extracted leaf blocks (drawn in Magic, capacit
 | Inductor | 5 nH, 7.2 ohm in series (Q 12 at 2.75 GHz), off core |
 | clk_out, div8 loads | 50 fF, 20 fF |
 
-The five corners are tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -20 C), ss_hot (ss, wcs, 1.08 V, 85 C), ss_hot_bcs (ss, bcs, 1.08 V, 85 C) and ff_hot_wcs (ff, wcs, 1.32 V, 85 C). Five more crossings were run once outside CI (doc/crossings.md).
+The five corners are tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -20 C), ss_hot (ss, wcs, 1.08 V, 85 C), ss_hot_bcs (ss, bcs, 1.08 V, 85 C) and ff_hot_wcs (ff, wcs, 1.32 V, 85 C). The negative resistance is also judged in CI at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (`signoff/low_supply_hot.toml`). Five more crossings were run once outside CI (doc/crossings.md).
 
 ## Tuning
 
@@ -23,21 +23,21 @@ The tune bench runs every band code at both tuning ends from en, then the coveri
 
 | Corner | Covering code | Margin to 2.60 and 2.85 GHz | f at vtune 0.1 / 1.1 V, covering code |
 |---|---|---|---|
-| tt | 1 | 36.2 MHz | 2.886 / 2.562 GHz |
-| ss_cold | 0 | 56.4 MHz | 2.910 / 2.544 GHz |
-| ss_hot | 0 | 46.8 MHz | 2.897 / 2.542 GHz |
-| ss_hot_bcs | 3 | 13.9 MHz | 2.870 / 2.586 GHz |
-| ff_hot_wcs | 0 | 6.8 MHz | 2.857 / 2.524 GHz |
+| tt | 1 | 27.5 MHz | 2.894 / 2.572 GHz |
+| ss_cold | 0 | 41.0 MHz | 2.923 / 2.559 GHz |
+| ss_hot | 0 | 47.0 MHz | 2.906 / 2.553 GHz |
+| ss_hot_bcs | 3 | 10.1 MHz | 2.873 / 2.590 GHz |
+| ff_hot_wcs | 0 | 13.2 MHz | 2.863 / 2.534 GHz |
 
-With 3 mismatch samples at ff_hot_wcs, the corner with the least margin, the margin is 2.0 MHz. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -388 to -500 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
+With 3 mismatch samples at ff_hot_wcs, where the band sits lowest, the margin is 9.4 MHz. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -386 to -507 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
-| tt | -348 | -324 | -304 | -284 MHz/V |
-| ss_cold | -366 | -336 | -312 | -288 MHz/V |
-| ss_hot | -355 | -327 | -304 | -283 MHz/V |
-| ss_hot_bcs | -341 | -319 | -301 | -284 MHz/V |
-| ff_hot_wcs | -333 | -309 | -289 | -270 MHz/V |
+| tt | -345 | -321 | -301 | -282 MHz/V |
+| ss_cold | -364 | -334 | -309 | -287 MHz/V |
+| ss_hot | -353 | -325 | -302 | -281 MHz/V |
+| ss_hot_bcs | -339 | -317 | -299 | -283 MHz/V |
+| ff_hot_wcs | -330 | -306 | -286 | -268 MHz/V |
 
 ![Tuning curves at tt](tuning_tt.png)
 
@@ -45,58 +45,59 @@ With 3 mismatch samples at ff_hot_wcs, the corner with the least margin, the mar
 
 Both plots are drawn by `tools/plot_tuning.py` from the logs of the sign-off run.
 
-The model bench runs every code at all five tuning steps. Kvco between neighbouring steps, from those extracted transients, is given below. It is smallest at the bottom of the tuning range and largest between 0.6 and 0.85 V, where the varactor's capacitance rises fastest, so a loop designed for the steepest Kvco sees about three times less loop gain near vtune 0.1 V.
+The model bench runs every code at all five tuning steps. Kvco between neighbouring steps, from those extracted transients, is given below. It is smallest at the bottom of the tuning range and largest between 0.6 and 0.85 V, where the varactor's capacitance rises fastest, so a loop designed for the steepest Kvco sees three to four times less loop gain near vtune 0.1 V.
 
 | Corner | Code | Kvco at vtune 0.225, 0.475, 0.725, 0.975 V (MHz/V) |
 |---|---|---|
-| tt | 0 | -162, -362, -483, -387 |
-| tt | 1 | -148, -331, -452, -365 |
-| tt | 2 | -137, -305, -427, -345 |
-| tt | 3 | -127, -282, -402, -325 |
-| ss_cold | 0 | -165, -346, -509, -447 |
-| ss_cold | 1 | -146, -312, -472, -416 |
-| ss_cold | 2 | -130, -283, -441, -392 |
-| ss_cold | 3 | -116, -257, -413, -368 |
-| ss_hot | 0 | -201, -391, -482, -346 |
-| ss_hot | 1 | -182, -357, -449, -323 |
-| ss_hot | 2 | -165, -328, -421, -303 |
-| ss_hot | 3 | -150, -302, -395, -284 |
-| ss_hot_bcs | 0 | -193, -377, -460, -330 |
-| ss_hot_bcs | 1 | -179, -350, -435, -312 |
-| ss_hot_bcs | 2 | -166, -328, -413, -297 |
-| ss_hot_bcs | 3 | -154, -306, -393, -282 |
-| ff_hot_wcs | 0 | -130, -384, -473, -345 |
-| ff_hot_wcs | 1 | -121, -351, -441, -324 |
-| ff_hot_wcs | 2 | -114, -324, -414, -304 |
-| ff_hot_wcs | 3 | -109, -298, -388, -285 |
+| tt | 0 | -158, -360, -479, -384 |
+| tt | 1 | -145, -330, -449, -362 |
+| tt | 2 | -135, -304, -423, -342 |
+| tt | 3 | -125, -281, -399, -323 |
+| ss_cold | 0 | -165, -345, -502, -445 |
+| ss_cold | 1 | -146, -311, -466, -413 |
+| ss_cold | 2 | -130, -282, -436, -388 |
+| ss_cold | 3 | -116, -257, -408, -366 |
+| ss_hot | 0 | -198, -389, -479, -345 |
+| ss_hot | 1 | -180, -355, -446, -320 |
+| ss_hot | 2 | -164, -327, -418, -300 |
+| ss_hot | 3 | -149, -300, -392, -283 |
+| ss_hot_bcs | 0 | -190, -375, -461, -329 |
+| ss_hot_bcs | 1 | -176, -349, -434, -310 |
+| ss_hot_bcs | 2 | -164, -326, -413, -295 |
+| ss_hot_bcs | 3 | -152, -305, -392, -282 |
+| ff_hot_wcs | 0 | -120, -383, -470, -346 |
+| ff_hot_wcs | 1 | -112, -351, -438, -324 |
+| ff_hot_wcs | 2 | -107, -323, -411, -304 |
+| ff_hot_wcs | 3 | -102, -298, -386, -286 |
 
 ![Tuning curves of every code, transistors and model](tuning_codes.png)
 
 The plot gives every code at tt and at ff_hot_wcs, the corner with the least cover margin. The dots are the extracted transients and the lines the model's tank equation with that corner's fit. The covering code is held out of the fit (see Real-number model). `tools/plot_datasheet.py` draws it, and the two plots below, from the folders of the sign-off run, and prints the Kvco table.
 
-The bandwidth from the vtune pin to the varactor gates is 2.25 MHz or more (vtune_bw bench, 100 ohm source, lightest and heaviest code at both ends, worst at ss_cold), because the hold resistor and cb load the varactor gates. A loop filter sees no pole from the macro below that. The model bench's run of the same deck, averaged over the lightest and heaviest code at each tuning end, gives the model's pole: 5.85 MHz at 0.1 V and 4.07 MHz at 1.1 V at tt, and 2.59 and 2.29 MHz at ss_cold, the slowest corner.
+The bandwidth from the vtune pin to the varactor gates is 2.22 MHz or more (vtune_bw bench, 100 ohm source, lightest and heaviest code at both ends, worst at ss_cold), because the hold resistor and cb load the varactor gates. A loop filter sees no pole from the macro below that. The model bench's run of the same deck, averaged over the lightest and heaviest code at each tuning end, gives the model's pole: 5.72 MHz at 0.1 V and 4.00 MHz at 1.1 V at tt, and 2.53 and 2.26 MHz at ss_cold, the slowest corner.
 
-A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least 0.757 (ss_hot) of the settled swing, and after 0.2 V steps with 1 ns edges at both tuning ends the swing stays above 0.928 of it (ss_hot_bcs) and the frequency is back within 1 % in 7.9 ns or less (ss_cold); after the ramp it is within 1 % as the ramp ends (0 ns) at every corner (vtune_ramp and vtune_step benches, code 0).
+A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least 0.926 (ss_hot) of the settled swing, and after 0.2 V steps with 1 ns edges at both tuning ends the swing stays above 0.975 of it (ss_cold) and the frequency is back within 1 % in 8.3 ns or less (ss_cold); after the ramp it is within 1 % as the ramp ends (0 ns) at every corner (vtune_ramp and vtune_step benches, code 0).
 
 ## Negative resistance and the tank ports
 
-The zin bench finds where the imaginary parts of the active and tank impedances cancel, for every code at five vtune steps. The worst ratio of |Re Za| to the tank loss is 2.024 at ss_hot (code 3, vtune 0.1 V), 2.12 to 2.20 at the other corners, and 2.187 to 2.207 over 8 mismatch samples at tt. The tank reactance slope is 39.5 ohm/GHz or more.
+The zin bench finds where the imaginary parts of the active and tank impedances cancel, for every code at five vtune steps. The worst ratio of |Re Za| to the tank loss is 2.430 at ss_hot (code 3, vtune 0.1 V), 2.55 to 2.68 at the other corners, and 2.642 to 2.704 over 8 mismatch samples at tt. At 1.08 V and 85 C, where `signoff/low_supply_hot.toml` pairs tt, ss and ff transistors with typical, wcs and bcs passives, it is 2.395 or more, lowest with tt transistors and wcs passives. The tank reactance slope is 39.5 ohm/GHz or more. M1's body sits on its source in an isolated p-well, and the ratio rests on that (doc/notes/oscillator.md).
 
 From the same stored AC data, the zin bench computes how much capacitance each tank port tolerates beyond the macro's own (the drawn blocks and a 15 fF estimate of the wiring between them) before the worst ratio reaches 2.
 
 | Corner | Extra at ind_gate | Extra at ind_tune |
 |---|---|---|
-| tt | 59.3 fF | more than 1 pF |
-| ss_cold | 65.0 fF | more than 1 pF |
-| ss_hot | 7.9 fF | more than 1 pF |
-| ss_hot_bcs | 33.7 fF | more than 1 pF |
-| ff_hot_wcs | 43.3 fF | more than 1 pF |
+| tt | 192.0 fF | more than 1 pF |
+| ss_cold | 201.9 fF | more than 1 pF |
+| ss_hot | 136.9 fF | more than 1 pF |
+| ss_hot_bcs | 166.1 fF | more than 1 pF |
+| ff_hot_wcs | 168.9 fF | more than 1 pF |
+| tt transistors, wcs passives, 1.08 V, 85 C (`signoff/low_supply_hot.toml`) | 127.3 fF | more than 1 pF |
 
 ![Active and tank impedance at tt](impedance_tt.png)
 
-The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.27 times the tank loss.
+The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.78 times the tank loss.
 
-The inductor's pad and routing may add at most 7.9 fF at ind_gate. Capacitance at ind_tune lowers the frequency and so raises the ratio, so it is limited by the band cover instead. Each 10 fF at ind_tune moves the top of code 0 down by 0.16 % and its bottom by 0.05 % (the stored zin sweeps at tt).
+Capacitance at either port also lowers the band, and the band cover sets the tighter budget. At ff_hot_wcs, where the band sits lowest, 10 fF at ind_gate moves the top of code 0 down by 0.20 % and 10 fF at ind_tune by 0.16 % (the stored zin sweeps, AC). Against the 9.4 MHz cover margin of the mismatch samples, the inductor's pad and routing may therefore add about 16 fF at ind_gate or 20 fF at ind_tune, an estimate that applies the AC shift to the transient frequency. At ss_hot_bcs the same capacitance lowers code 3, whose top keeps 23 MHz of margin.
 
 ## Phase noise
 
@@ -104,40 +105,40 @@ The pnoise bench finds the code and vtune where the transient runs at 2.75 GHz. 
 
 | Corner | Code, vtune | Leeson | FM | Total at 1 MHz | Q | F | Ps |
 |---|---|---|---|---|---|---|---|
-| tt | 0, 0.714 V | -122.8 | -110.0 | -109.7 dBc/Hz | 10.6 | 4.0 dB | 669 uW |
-| ss_cold | 0, 0.660 V | -123.0 | -112.6 | -112.2 dBc/Hz | 10.8 | 3.9 dB | 560 uW |
-| ss_hot | 0, 0.585 V | -121.4 | -111.5 | -111.0 dBc/Hz | 10.6 | 3.5 dB | 523 uW |
-| ss_hot_bcs | 3, 0.618 V | -122.3 | -113.1 | -112.6 dBc/Hz | 11.0 | 3.7 dB | 614 uW |
-| ff_hot_wcs | 0, 0.543 V | -122.0 | -109.3 | -109.1 dBc/Hz | 10.8 | 3.7 dB | 606 uW |
+| tt | 1, 0.678 V | -122.7 | -110.8 | -110.5 dBc/Hz | 10.7 | 4.5 dB | 703 uW |
+| ss_cold | 0, 0.694 V | -122.6 | -112.5 | -112.1 dBc/Hz | 10.6 | 4.5 dB | 608 uW |
+| ss_hot | 0, 0.613 V | -121.1 | -111.2 | -110.8 dBc/Hz | 10.4 | 4.0 dB | 564 uW |
+| ss_hot_bcs | 3, 0.628 V | -121.9 | -113.1 | -112.6 dBc/Hz | 10.9 | 4.2 dB | 636 uW |
+| ff_hot_wcs | 0, 0.571 V | -121.9 | -109.1 | -108.9 dBc/Hz | 10.6 | 4.2 dB | 675 uW |
 
-The FM term sets the total. The 3 kOhm varactor feed resistor gives most of it, and at tt and ff_hot_wcs a third or more comes from the bias block's noise on vgate, which reaches the varactor gates through the hold resistor. A loop filter with a high source impedance at 1 MHz adds to it. The stretch goal of -112 dBc/Hz is met at ss_cold and ss_hot_bcs only.
+The FM term sets the total. The 3 kOhm varactor feed resistor is its largest single source (39 to 76 %), and at tt and ff_hot_wcs a third or more comes from the bias block's noise on vgate, which reaches the varactor gates through the hold resistor. A loop filter with a high source impedance at 1 MHz adds to it. The stretch goal of -112 dBc/Hz is met at ss_cold and ss_hot_bcs only.
 
 ## Supply, buffer and divider
 
 | Quantity | Value | Run |
 |---|---|---|
-| Supply current of core, bias and buffer, tt, nominal devices | 5.758 mA | current (`signoff sim signoff/dubhe_tank.toml current --corner tt --samples 0` on commit 394933b) |
-| Supply current of core, bias and buffer, tt, 8 mismatch samples | 5.858 mA | current |
-| Same, 30 mismatch samples at tt | mean 5.754 mA, sigma 0.065 mA, mean plus three sigma 5.949 mA | current |
-| Pushing, 50 mV from the corner's vdd, inside 1.08 to 1.32 V | 1.6 to 11.6 MHz/V (ff_hot_wcs worst) | push |
-| Start-up from en to 90 % of the settled swing | 39.9 to 47.3 ns (ff_hot_wcs worst) | tune |
-| Buffer swing into the divider | 679 to 874 mV peak to peak (covering code, five tuning steps, every corner) | tune |
-| Divide ratio | 7.9999 to 8.0001 | tune |
+| Supply current of core, bias and buffer, tt, nominal devices | 5.239 mA | current (`signoff sim signoff/dubhe_tank.toml current --corner tt --samples 0` on commit 3d3c859) |
+| Supply current of core, bias and buffer, tt, 8 mismatch samples | 5.329 mA | current |
+| Same, 30 mismatch samples at tt | mean 5.234 mA, sigma 0.057 mA, mean plus three sigma 5.405 mA | current |
+| Pushing at band code 1 and vtune 0.6 V, vdd moved 50 mV inside 1.08 to 1.32 V with vddd held | 0.2 to 15.3 MHz/V (ff_hot_wcs worst) | push. Other codes, the covering code at ff_hot_wcs among them, were not measured. |
+| Start-up from en to 90 % of the settled swing, en raised after vdd and the bias have settled | 35.6 to 42.7 ns (ss_hot worst) | tune. Raise en after vdd and the bias have settled. vgate charges the 15 pF DC block through the 5 kOhm hold resistor, a 75 ns time constant, so allow several of them after vdd enters its range. The start-up time is counted from that en edge. With en already high while vdd ramps, start-up from the ramp does not meet the 100 ns start-up row. |
+| Buffer swing into the divider | 689 to 875 mV peak to peak (covering code, five tuning steps, every corner) | tune |
+| Divide ratio | 7.9999 to 8.0002 | tune |
 | Divider from 300 mV at 3.3 GHz | 7.9990 to 8.0013 at tt, ss_hot, ss_hot_bcs and ff_hot_wcs; no division at ss_cold | divider_speed |
 | div8 edges with a dead tank, en low and en high, and over 8 samples at every corner | 0 | deadtank |
 | Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, the drawn divider) | selfbias |
 | Self-biased loop phase margin | 66.0 deg at least (ss_cold, stages from the schematic) | selfbias |
-| Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.344 V at most (tt), against 1.65 V | stress |
+| Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.349 V at most (ff_hot_wcs), against 1.65 V | stress |
 
 ![Start-up at tt](startup_tt.png)
 
-The plot gives ind_gate and div8 of the covering code at tt and vtune 0.6 V from en (model bench transient). div8 starts before the envelope settles, and the envelope passes 90 % of its settled swing 41.5 ns after en.
+The plot gives ind_gate and div8 of the covering code at tt and vtune 0.6 V from en (model bench transient). div8 starts before the envelope settles, and the envelope passes 90 % of its settled swing 37.1 ns after en.
 
 The divider is not in the 6 mA budget because it runs from vddd. Its small-signal input capacitance at buf_out at 2.75 GHz is 21.6 to 22.3 fF over 8 mismatch samples at tt (divider_load bench), inside the 30 fF that the buffer is designed to drive. The selfbias bench breaks each self-biased loop inside a divider stage, so its stages are simulated from the divider's schematic, and its start-up copy from the drawn divider. The peak device voltage is the on switches' gate at the supply; the kit's rating is the V_GS of 1.65 V at 125 C that the SG13G2 Process Specification gives for its thin-oxide MOS (section 2, Process Control Parameters).
 
 ## Test mode
 
-Raise test_start with limit_lo and limit_hi set. The counter opens a window of 32 ref_clk cycles and counts div8 edges, N = f × 40 ns (110 at 2.75 GHz, 25 MHz a count), then raises test_done and sets test_pass when N lies within the limits. With no div8, test_done rises 48 ref_clk cycles after the window with test_pass low and count zero. In the system bench (code 0, vtune 0.6 V) the count is within 0.29 count (ss_cold) of the transistor frequency at every corner, and the carrier moves by at most 0.31 MHz (ss_cold) over the window.
+Raise test_start with limit_lo and limit_hi set. The counter opens a window of 32 ref_clk cycles and counts div8 edges, N = f × 40 ns (110 at 2.75 GHz, 25 MHz a count), then raises test_done and sets test_pass when N lies within the limits. With no div8, test_done rises 48 ref_clk cycles after the window with test_pass low and count zero. In the system bench (code 0, vtune 0.6 V) the count is within 0.57 count (ss_hot_bcs) of the transistor frequency at every corner, and the carrier moves by at most 0.33 MHz (ss_cold) over the window.
 
 The counter's self-checking testbench (logic_bench) drives it from the real-number model's div8 and checks every result against the model's own frequency. It counts at both band edges and at the band centre, sets the limits to the count and one beyond either side, stops div8 from reset, mid-window and just after the window opens, raises test_start twice during a count, resets during a count, and counts again without a reset after a passing count and a stopped div8. Every case passed (failures 0 in the same CI run). The Icarus reset test (logic_reset) samples count, test_done and test_pass at every ref_clk and div8 edge from one ref_clk cycle after rst_n falls, through a count without div8, a count with it and a reset during a count, and finds no unknown bit.
 
@@ -156,15 +157,15 @@ The model bench fits the model at every corner from 20 extracted tune transients
 
 | Corner | Held-out code | Frequency error (limit 1.5 %) | Fit residual | Swing error | Start-up, model / transistors |
 |---|---|---|---|---|---|
-| tt | 1 | 0.042 % | 0.036 % | 1.3 % | 41.7 / 41.6 ns |
-| ss_cold | 0 | 0.067 % | 0.029 % | 2.6 % | 43.0 / 43.1 ns |
-| ss_hot | 0 | 0.037 % | 0.019 % | 2.8 % | 46.9 / 47.1 ns |
-| ss_hot_bcs | 3 | 0.034 % | 0.017 % | 2.1 % | 40.4 / 40.6 ns |
-| ff_hot_wcs | 0 | 0.163 % | 0.108 % | 4.7 % | 47.2 / 47.3 ns |
+| tt | 1 | 0.048 % | 0.041 % | 1.1 % | 36.7 / 37.4 ns |
+| ss_cold | 0 | 0.059 % | 0.027 % | 2.2 % | 40.0 / 39.8 ns |
+| ss_hot | 0 | 0.040 % | 0.019 % | 2.6 % | 42.1 / 42.7 ns |
+| ss_hot_bcs | 3 | 0.035 % | 0.016 % | 1.8 % | 36.9 / 36.9 ns |
+| ff_hot_wcs | 0 | 0.182 % | 0.130 % | 4.3 % | 42.0 / 42.6 ns |
 
-The frequency and swing errors are predictions for a code that the fit never saw. The start-up is fitted to the covering code's own five runs, so its two columns show only how well a straight line in vtune holds. The fitted capacitances are not unique (at ss_cold the varactor's upper capacitance comes out at 6.9 pF, against about 2.6 pF at tt), so only the frequency they give is judged. The model's first div8 edge after en is within 1 to 5 ns of the transistors' (doc/notes/model.md). The module's default parameters are the tt fit.
+The frequency and swing errors are predictions for a code that the fit never saw. The start-up is fitted to the covering code's own five runs, so its two columns show only how well a straight line in vtune holds. The fitted capacitances are not unique (at ss_cold the varactor's upper capacitance comes out at 7.6 pF, against about 2.2 pF at tt), so only the frequency they give is judged. The model's first div8 edge after en is within 1.6 to 3.9 ns of the transistors' (doc/notes/model.md). The module's default parameters are the tt fit.
 
-`make model-records` sweeps the model with its tt parameters over every code and 41 vtune steps. Its Kvco runs from -81 to -104 MHz/V at 0.1 V to -414 to -503 MHz/V near 0.85 V, the steepest being 4.8 to 5.1 times the flattest for each code (the record in doc/notes/model.md, model).
+`make model-records` sweeps the model with its tt parameters over every code and 41 vtune steps. Its Kvco runs from -80 to -102 MHz/V at 0.1 V to -411 to -500 MHz/V near 0.85 V, the steepest being 4.9 to 5.2 times the flattest for each code (the record in doc/notes/model.md, model).
 
 ## Layout
 

@@ -13,7 +13,7 @@ The oscillation is the series resonance of the off-core inductor between the gat
 
 n is the band code {band1, band0}, L is the 5 nH inductor and C_BLOCK the 15 pF of cb. C_var is the varactor array's capacitance averaged over the tank swing, so it carries the large-signal shift. v is the varactor gate voltage, which follows vtune through one pole whose frequency runs linearly from POLE_LOW at 0.1 V to POLE_HIGH at 1.1 V.
 
-The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en rises, the envelope grows as exp(t / GROWTH) up to 70 % of that swing and then approaches it as exp(-t / SETTLE), passing 90 % at STARTUP + STARTUP_SLOPE (v - 0.6). clk_out toggles at f once the envelope passes 40 %, and div8 is clk_out divided by 8. That share is set by hand, not fitted. In the CI run of commit 394933b (covering code, vtune 0.6 V) the transistors' first div8 edge came 30.0 ns after en at tt, 30.6 ns at ff_hot_wcs and 37.5 ns at ss_cold, where the model's first edge, worked out from each corner's fit, comes at about 30.9, 33.1 and 32.2 ns. The model therefore places the first div8 edge within 1 to 5 ns, and early at ss_cold, where the slow divider needs more swing. With en low, both clocks stop low, the divider's count is cleared, and freq_hz reads 0.
+The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en rises, the envelope grows as exp(t / GROWTH) up to 70 % of that swing and then approaches it as exp(-t / SETTLE), passing 90 % at STARTUP + STARTUP_SLOPE (v - 0.6). clk_out toggles at f once the envelope passes 40 %, and div8 is clk_out divided by 8. That share is set by hand, not fitted. In the CI run of commit 3d3c859 (covering code, vtune 0.6 V, div8 rising through vddd/2) the transistors' first div8 edge came 25.2 ns after en at tt, 26.5 ns at ff_hot_wcs, 31.1 ns at ss_cold, 34.4 ns at ss_hot and 29.3 ns at ss_hot_bcs. The model with each corner's fit, run in Icarus from the same en edge, puts it at 26.8, 29.3, 28.3, 30.5 and 26.8 ns. The model therefore places the first div8 edge within 1.6 to 3.9 ns, and early at the slow corners, where the slow divider needs more swing. With en low, both clocks stop low, the divider's count is cleared, and freq_hz reads 0.
 
 ## Fitting
 
@@ -39,18 +39,18 @@ The frequency of the covering code is a true prediction, because none of its run
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the model bench on the extracted blocks (`signoff sim signoff/dubhe_tank.toml model --corner tt`, on the working tree that became commit 2807ff3). That run's record is kept as `tests/cases/model_runs_tt.json`, and its figures were freq_error_pct 0.042, fit_error_pct 0.036, amp_error_pct 1.34, start-up 41.66 ns against 41.55 ns. The CI run of commit 394933b printed the same tt fit and figures.
+The module's default parameters are the tt fit of the model bench in the CI run of commit 361936d, whose tt figures were freq_error_pct 0.048, fit_error_pct 0.041, amp_error_pct 1.12 and start-up 36.67 ns against 37.42 ns. The CI run of commit 3d3c859, whose transients solve with KLU, printed the same tt figures but for the transistors' start-up (37.43 ns), with the fitted capacitances within 0.5 % of the defaults and the start-up slope at 0.165 ns/V against 0.155. `tests/cases/model_runs_tt.json` is the record of an earlier tt run (the working tree that became commit 2807ff3, before M1's isolated well), kept as a test input of the fit, not as the defaults' source.
 
 ## Records on the model
 
-`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit 394933b (whose later changes are comments only) gave:
+`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit 0a00e8a gave:
 
 | Code | f over 0.1 to 1.1 V | Kvco, flattest to steepest | Steepest over flattest | Swing | Start-up |
 |---|---|---|---|---|---|
-| 0 | 2.9380 to 2.5897 GHz | -104 to -503 MHz/V | 4.83 | 1253 to 1453 mV | 40.6 to 41.7 ns |
-| 1 | 2.8873 to 2.5627 GHz | -95 to -470 MHz/V | 4.93 | 1255 to 1455 mV | 40.6 to 41.7 ns |
-| 2 | 2.8400 to 2.5367 GHz | -88 to -441 MHz/V | 5.02 | 1257 to 1457 mV | 40.6 to 41.7 ns |
-| 3 | 2.7959 to 2.5116 GHz | -81 to -414 MHz/V | 5.13 | 1259 to 1459 mV | 40.6 to 41.7 ns |
+| 0 | 2.9460 to 2.6006 GHz | -102 to -500 MHz/V | 4.90 | 1289 to 1475 mV | 36.5 to 36.7 ns |
+| 1 | 2.8949 to 2.5729 GHz | -94 to -467 MHz/V | 4.98 | 1293 to 1479 mV | 36.5 to 36.7 ns |
+| 2 | 2.8473 to 2.5463 GHz | -86 to -438 MHz/V | 5.08 | 1296 to 1482 mV | 36.5 to 36.7 ns |
+| 3 | 2.8029 to 2.5206 GHz | -80 to -411 MHz/V | 5.15 | 1300 to 1486 mV | 36.5 to 36.7 ns |
 
 Kvco is flattest at 0.1 V and steepest near 0.85 V, where the accumulation varactor turns on. A PLL loop designed for the steepest Kvco sees a loop gain about five times lower at the bottom of the tuning range. The model is deterministic, so its start-up has no spread. The spread of the transistors' start-up over mismatch is judged by the row startup_mismatch, not here.
 
@@ -59,6 +59,8 @@ Kvco is flattest at 0.1 V and steepest near 0.85 V, where the accumulation varac
 - The first envelope took the rise of en in a process of its own. An en edge that fell on the envelope's 50 ps step could then be read with the time of the previous rise, and the record bench read a start-up of 0.01 ns at its first point. The rise is now taken in the envelope's own process.
 - The first placeholder defaults gave 3.8 GHz, outside every band, and the counter bench's band-edge cases failed until the tt fit replaced them.
 
-## The C1 fault and the model
+## Circuit faults and the model
 
-The planted fault `c1_oversized` (`tests/faults/c1_oversized.patch`) draws C1 25.5 um square in place of 23.5 um, in the schematic and the layout. The model bench at tt on a patched copy (layouts and extraction rebuilt, `signoff sim ... model --corner tt`) fitted c_gate_ff 1431 in place of 1251, c_var_high_ff 2323 in place of 2610, and chose code 0 in place of code 1 as the covering code. The model still followed the patched transistors (freq_error_pct 0.082), as a model fitted at the same corner must. The row that catches the fault is negres: the zin bench at ss_hot on the same copy read 1.955 against the limit of 2 (2.024 without the fault).
+The planted fault `tail_narrow` (`tests/faults/tail_narrow.patch`) draws the core tail's fingers 4 um wide in place of 8 um, in the schematic and the layout, so M1 runs at about half its current. The model bench at tt on a patched copy (layouts and extraction rebuilt, `signoff sim signoff/dubhe_tank.toml model --corner tt --samples 0`) fitted a settled gate swing of 549 mV in place of 1293 mV and c_gate_ff 1160 in place of 1339, and the model still followed the patched transistors (freq_error_pct 0.177). The row that catches the fault is negres: 1.635 at ss_hot against the limit of 2 in the faults check of the CI run of commit 3d3c859.
+
+The planted fault `c1_oversized` draws C1 25.5 um square in place of 23.5 um. On the core with M1's body on vss it moved c_gate_ff from 1251 to 1431 in a model run at tt and took negres to 1.955 at ss_hot. Since the body sits on the source, negres reads 2.345 at ss_hot with it, and the slip shows only as a band about 1.5 % lower, which the tune bench's cover rows would see. A fault reruns its row at every corner, and tune costs about 17 minutes of the 8 cores there, so the fault stays planted against negres and is listed in `signoff/pending` as a miss.

@@ -1,6 +1,6 @@
 # Oscillator core, varactor and band bank
 
-The core is a common-source Colpitts stage (M1 with C1 from gate to source and C2 from source to vss) that shows a negative resistance at ind_gate. The series tank is the off-core 5 nH inductor, C_gate of the core on one side and the varactor with the band bank on ind_tune on the other. The band bank has units on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node (ind_tune, and through the inductor ind_gate) to vgate.
+The core is a common-source Colpitts stage (M1 with C1 from gate to source and C2 from source to vss) that shows a negative resistance at ind_gate. M1 sits in an isolated p-well with its body on its source. The series tank is the off-core 5 nH inductor, C_gate of the core on one side and the varactor with the band bank on ind_tune on the other. The band bank has units on both tank nodes. A 5 kOhm hold resistor ties the tank's DC node (ind_tune, and through the inductor ind_gate) to vgate.
 
 ## Device models: the kit's RF mode
 
@@ -22,7 +22,15 @@ With RF mode on the first cut's circuit, the worst negres ratio fell from 2.12 t
 | 4 | the same on the extracted blocks | 2.28 (ss_hot) at 4.5 % lower frequencies | extraction added 0.23 pF on the varactor's gates and cut its C ratio from 2.28 to 2.04 |
 | 5 | varactor redrawn in 4 um fingers with painted rows (ratio 2.13 extracted), 172 units, smaller band units, feed 3 kOhm, hold 5 kOhm; extracted | 2.02 (ss_hot, code 3, vtune 0.1 V) | see the sign-off run |
 
-Three limits meet here. The inductor's 7.2 ohm is 83 % of the loss at the top of the band, so only the active side can grow. Re Za is limited by M1's Cgd (0.36 pF for 640 um in RF mode) and the source-node conductance (gmb, gds and the tail, about 10 mS), and wider or longer M1 lost more than it gained (640 um against 400 to 1280 um, l 0.13 against 0.16 um). More current is capped by the supply-current row at 6 mA with three sigma. The tuning range needs a larger C_gate against C_T, which costs negres as 1/C_gate^2, and the capacitor corners move C_gate by 7 % between ss_hot_bcs and ff_hot_wcs.
+The inductor's 7.2 ohm is 83 % of the loss at the top of the band, so only the active side can grow. Re Za is limited by M1's Cgd (0.36 pF for 640 um in RF mode) and by the conductance at the source node, and more current buys little: two more tail fingers (4 % more current) raised the ratio by 1 %. The tuning range needs a larger C_gate against C_T, which costs negres as 1/C_gate^2, and the capacitor corners move C_gate by 7 % between ss_hot_bcs and ff_hot_wcs.
+
+## Isolated p-well
+
+With M1's body on vss, the body effect (gmb about 5 mS beside gm of 60 mS, DC at tt and 4.2 mA) and the capacitances from the source and gate to the body load the two nodes that make the negative resistance. Putting the body on the source raised the worst ratio by 23 % in a scratch run (1.99 to 2.44 at tt transistors, wcs passives, 1.08 V and 85 C, edited extracted netlist), and by 21 % with M1 in the kit's quasi-static mode, so the gain is not an artefact of the RF bulk network. M1 therefore sits in an isolated p-well: a drawn nBuLay under the whole array and an n-well ring around the array's ties, with the ring and the nBuLay on vdd. The ties inside the ring carry M1's body to its source plates, so the body follows the source and gmb does no work. With the well, and with C2 and the tail re-sized as below, the five corners give 2.43 to 2.68, where the core with its body on vss gave 2.02 to 2.20 (zin, extracted).
+
+The well adds two junctions that Magic does not extract: the isolated p-well to the nBuLay, which hangs about 0.44 pF from the source node to vdd, and the nBuLay to the substrate. The macro netlist models both with the kit's isolbox model on the core's port `source`, sized by the drawn nBuLay (51.36 um by 12.86 um, with the 1.05 um ring that the model assumes), and the core_za bench carries the same instance. `tools/well_box.py`, run by `make test`, compares both instances with the nBuLay and ring of the drawn core. The well's own resistance in series with that junction is in no model, so the junction is simulated as lossless.
+
+The junction is part of C2, so C2 shrank from four units of 18.5 um to four of 16 um and the source still sees about 2 pF. The core tail went from 48 to 42 fingers (4.8 mA to 4.2 mA). With the body on its source the gate swings about 12 % further at the same current, the varactor averages a larger swing, and each code narrows in the transients. At 46 fingers the transient cover margins fell to 3.8 MHz at ff_hot_wcs and 5.8 MHz at ss_hot_bcs (from 6.8 and 13.9), and at 42 fingers they are 13.2 and 10.1 MHz, with about 0.5 mA less supply current.
 
 ## Gate-side band units
 
@@ -46,17 +54,38 @@ The first cut fed the drain through 22 ohm with 0.94 pF to vss, about 60 ohm at 
 
 The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench runs every code at both tuning ends and takes the code with the largest transient margin, as a production trim would.
 
+### Negative resistance at low supply, hot, with slow passives
+
+With M1's body on vss the worst sign-off corner left the negres ratio 1.2 % above 2 (2.024 at ss_hot), and no corner paired tt or ff transistors with slow passives at 1.08 V and 85 C. There the ratio was 1.987 (tt) and 1.995 (ff), code 3 at vtune 0.1 V, with iref exactly 50 uA and the divider powered. The zin bench had sunk about 1 % more than 50 uA through a 1 MOhm resistor beside its iref source and had left vddd at 0 V, both kinder than the macro's use. The bench now sinks exactly 50 uA, powers vddd, loads clk_out with 50 fF and div8 with 20 fF, and `signoff/low_supply_hot.toml` runs it at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives.
+
+These attempts were scratch runs of that deck on edited copies of the extracted netlists, at tt transistors with wcs passives, 1.08 V and 85 C (1.987 as drawn). The cost column is from the same AC runs at the corner that binds that figure.
+
+| Change | Worst ratio | Cost |
+|---|---|---|
+| buffer coupling capacitor 0.15 pF in place of 0.3 pF | 1.993 | buffer swing lower, not run |
+| two more tail fingers (4 % more current) | 2.008 | 0.2 mA more, where three sigma of the supply current was 0.05 mA under 6 mA |
+| C2 10 % smaller | 2.017 | band overlap 0.0026 lower |
+| tuning-side band switches twice as wide | 2.017 | top of code 0 21 MHz lower at ff_hot_wcs, where the transient margin was 6.8 MHz |
+| hold resistor 20 kOhm in place of 5 kOhm | 2.032 | vtune step, ramp and phase noise not run |
+| M1 480 um with C1 25 um, the top of code 0 held | 2.034 | bottom of code 3 15 MHz higher at ss_hot_bcs, where the transient margin was 13.9 MHz |
+| M1 560 um | 2.045 | every code about 25 MHz higher, band overlap 0.0019 lower |
+| M1's body on its source | 2.439 | frequencies within 10 MHz, band overlap within 0.001 |
+
+Each of the first seven stays within 2.3 % of the limit and spends a margin that another row holds, among them the band overlap, which is a listed miss. The body tie moves the ratio by a fifth at no such cost, so M1 went into the isolated p-well described above. The well's junction, the smaller C2 and 46 tail fingers then gave 2.43 in the same run, and the transients of the tune bench narrowed the tail to 42 fingers.
+
+The listed misses moved as follows between the CI run of commit 394933b (body on vss) and the CI runs of commits 361936d and 5e8c0f6 (isolated well): band_overlap 1.0885 to 1.0893 (better), varactor_ratio 2.51 and divider_speed (no division at ss_cold) unchanged, and phase_noise_stretch -109.1 to -108.955 dBc/Hz at ff_hot_wcs, 0.15 dB worse against a miss of 2.9 dB, so under a tenth of it. The pnoise bench of commit 5e8c0f6 lands its transient at 2.7504 GHz in place of 2.7553 GHz, and reads -108.857 dBc/Hz there (doc/notes/run_time.md).
+
 ## Core layout
 
 `layout/osc_core.tcl` draws the core from the kit's Magic generators and wires it with painted boxes and via areas. Every device size is a variable at the top of the script, so you can re-centre C1 and C2 by changing `c1_side` and `c2_unit` (both were redrawn at other sizes and still passed DRC and LVS). `make layout` writes `build/layout/osc_core.gds`, and `signoff run signoff/osc_core.toml` checks DRC, LVS and extraction and runs `core_za` on the extracted netlist in the kit's RF mode. You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py -rd cell=osc_core`.
 
 ![core layout](../layout/osc_core.png)
 
-M1 is ten generated devices of 16 fingers (4 um, L 0.13 um) in two rows of five. The rows face each other and share their gate heads, so one gate strap on the centre line serves 32 fingers and the gate carries half the heads. A substrate tie runs between every pair of groups and along both outer edges, so no N+ point of the block is more than 4.44 um from a tie (`tools/layout_rules.py`). Each source stripe takes the outer part of its finger and leaves the array sideways on a Metal2 plate, south to the tail and west to C1's bottom plate, or north to C2. Each drain stripe takes the inner part and runs east on Metal3 to a link that rises to XCD's top plates.
+M1 is ten generated devices of 16 fingers (4 um, L 0.13 um) in two rows of five. The rows face each other and share their gate heads, so one gate strap on the centre line serves 32 fingers and the gate carries half the heads. A tie runs between every pair of groups and along both outer edges, so no N+ point of the block is more than 4.5 um from a tie (`tools/layout_rules.py`). These ties sit in M1's isolated p-well and join the source plates through Via1 along the outer edges. The well is an nBuLay box 51.36 um by 12.86 um under the array, with an n-well ring 1.05 um wide on its edge, 0.4 um from the ties (nmosi.b and nmosi.c of the kit's rules), whose n+ tie is fed from XRD's vdd end on Metal4. Each source stripe takes the outer part of its finger and leaves the array sideways on a Metal2 plate, south to the tail and west to C1's bottom plate, or north to C2. Each drain stripe takes the inner part and runs east on Metal3 to a link that rises to XCD's top plates.
 
-The gate is fed from C1's top plate by a TopMetal1 bar, 2 um wide, along the centre line. The bar drops to the middle 2 um of each group's gate strap through two TopVia1, ten Via3 and Via4, and five Via2 and Via1. C1 is west of the array, with ind_gate on a TopMetal1 tab at the block's west edge, which faces the inductor pad. C2 is north of the array, joined to C1's bottom plate on Metal5, and its bottom plates meet XCD's on Metal5 above the drain resistor. The tail's two rows of 24 fingers lie under the array, XCG is south-west under C1, XRG stands between C1 and the array, and XRD is turned on end beside the drain link.
+The gate is fed from C1's top plate by a TopMetal1 bar, 2 um wide, along the centre line. The bar drops to the middle 2 um of each group's gate strap through two TopVia1, ten Via3 and Via4, and five Via2 and Via1. C1 is west of the array, with ind_gate on a TopMetal1 tab at the block's west edge, which faces the inductor pad. C2 is north of the array, joined to C1's bottom plate on Metal5, and its bottom plates meet XCD's on Metal5 above the drain resistor. The tail's two rows of 21 fingers lie under the well, 1.5 um from its nBuLay (NBL.e asks 1 um), XCG is south-west under C1, XRG stands between C1 and the array, and XRD is turned on end beside the drain link. A vss tie strip between the well and the tail runs from the spine to XRD's guard ring, and a Metal1 column west of the well joins C2's bottom plates to XRG's guard ring and its strap to the spine.
 
-The capacitors above 30 um are arrays of equal units (C2 four of 18.5 um, XCD sixteen of 30 um, XCG four of 20 um) under one Metal5 sheet and one TopMetal1 sheet. LVS compares their summed area with the schematic's single device, so `cells/osc_core.spice` keeps one line each.
+The capacitors above 30 um are arrays of equal units (C2 four of 16 um, XCD sixteen of 30 um, XCG four of 20 um) under one Metal5 sheet and one TopMetal1 sheet. LVS compares their summed area with the schematic's single device, so `cells/osc_core.spice` keeps one line each.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -65,24 +94,21 @@ The capacitors above 30 um are arrays of equal units (C2 four of 18.5 um, XCD si
 | vtail | Metal2 | tail gate link, east end of the tail |
 | vdd | Metal3 | XRD's south end |
 | vss | Metal1 | tie spine west of the tail |
+| source | Metal2 | west end of the south source plate |
 
 ### Results
 
-The capacitances are from `build/extracted/osc_core.spice`. The M1 groups with their ties, and C1, were also extracted alone by Magic with signoff's extraction settings, to separate their own capacitance from the wiring's.
+The capacitances are from `build/extracted/osc_core.spice`. The isolated well lies under the array and the gate drops, so Magic counts the gate's capacitance to that well as capacitance to the source, where the body on vss put it on vss.
 
 | Figure | Value |
 |---|---|
 | Size | 216.8 um by 126.6 um, 27442 um2 (osc_core.area_um2) |
-| Wiring capacitance | 492.1 fF (osc_core.wiring_fF) |
-| ind_gate, to every net | 51.0 fF: vss 19.3, source 17.8, drain 13.8, vtail 0.1 |
-| ind_gate, M1 groups alone | 30.0 fF, of which 14.0 fF to the substrate |
-| ind_gate, C1 alone | 5.0 fF |
-| ind_gate, wiring | 16.0 fF, against a budget of 25 fF |
-| vgate, source and drain to vss | 16.3 fF, 90.6 fF and 100.1 fF |
-| re_za_ohm, extracted | -25.64 tt, -25.19 ss_cold, -22.55 ss_hot, -24.42 ss_hot_bcs, -23.67 ff_hot_wcs (limit -18) |
-| re_za_ohm, schematic | -28.22 tt, -24.66 ss_hot |
+| Wiring capacitance | 472.4 fF (osc_core.wiring_fF) |
+| ind_gate, to every net | 51.6 fF: source 32.2, drain 13.8, vss 5.2, vdd 0.3 |
+| vgate, source and drain to vss | 16.4 fF, 63.4 fF and 96.5 fF |
+| re_za_ohm, extracted | -31.84 tt, -30.73 ss_cold, -27.57 ss_hot, -31.51 ss_hot_bcs, -28.78 ff_hot_wcs (limit -18; CI run of commit 3d3c859) |
 
-The extracted core loses 2.6 ohm of negative resistance at tt and 2.1 ohm at ss_hot against the schematic. Almost all of it is the capacitance on ind_gate. These runs of `core_za` on edited copies of the extracted netlist give the cost of each parasitic at tt.
+The extracted core before the isolated well lost 2.6 ohm of negative resistance at tt and 2.1 ohm at ss_hot against the schematic, almost all of it to the capacitance on ind_gate. These runs of `core_za` on edited copies of that extracted netlist gave the cost of each parasitic at tt.
 
 | Change to the extracted netlist | re_za_ohm at tt |
 |---|---|
@@ -104,7 +130,7 @@ A TopVia1 area 0.60 um wide holds no via, because Magic needs 0.62 um for one cu
 
 The rhigh generator with `vias 0` leaves a head with too little Metal1 for a via (M1.d, V1.c). The script paints its own 0.46 by 0.5 um pad on each head.
 
-The first vss wiring left the array, tail and XCG ties joined to C2 and XCD only through the substrate. LVS rejected a tail finger that "reaches the rest of its net only through the well or substrate". The array's south tie now runs east to XRD's guard ring, and a tie column west of C2 joins C2's bottom plates to the array's ties.
+The first vss wiring left the array, tail and XCG ties joined to C2 and XCD only through the substrate. LVS rejected a tail finger that "reaches the rest of its net only through the well or substrate". The array's ties then carried vss to XRD's guard ring and to C2's bottom plates until they moved into the isolated well. The vss tie strip south of the well and the Metal1 column west of it now carry that current.
 
 A tie strip drawn into XRD's guard ring put its contacts closer than 0.18 um to the ring's (Cnt.b). The strip now stops 0.7 um short of the ring and meets it on Metal1.
 
@@ -112,6 +138,6 @@ The first floorplan put C2 east of the tail, so C1's current reached C2 along th
 
 ## Open
 
-The extraction is capacitance only. The band bank's vss return adds enough resistance to pull the code 3 unit's Q from 37 to 24 on the tuning side (a scratch run with resistance extracted), which no sign-off figure includes. The tail current could be cut with an amplitude loop, but none is built.
+The extraction is capacitance only. The isolated well's resistance in series with its junction is in no model, so the 0.44 pF from the source to vdd is simulated as lossless. The band bank's vss return adds enough resistance to pull the code 3 unit's Q from 37 to 24 on the tuning side (a scratch run with resistance extracted), which no sign-off figure includes. The tail current could be cut with an amplitude loop, but none is built.
 
 The first flow ran `signoff extract` and then a project script that put every MOS of the extraction in RF mode, and named that netlist in the configuration's `extracted` key. signoff refused the key while the file did not exist, and the script refused the netlist, because signoff's extraction already copies `rfmode=1` and `pre_layout=0` from the schematic onto every extracted finger. The script and the key were removed, and the block is signed off on signoff's own extraction (`signoff extract CONFIG CELL` writes it to `build/extracted/CELL.spice`).

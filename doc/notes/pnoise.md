@@ -30,17 +30,17 @@ You run it at one corner with `signoff sim CONFIG pnoise --corner tt`. It takes 
 
 ## Results on the extracted core
 
-These figures are from the pnoise bench in the sign-off run of `signoff/dubhe_tank.toml` in the CI run of commit 394933b (doc/ci_run.md), and were the same in the run of commit 7d54879, with every drawn block extracted and every MOS on the tank in the kit's RF mode. Every one is an estimate.
+These figures are from the pnoise bench in the sign-off run of `signoff/dubhe_tank.toml` in the CI run of commit 3d3c859 (doc/ci_run.md), with every drawn block extracted and every MOS on the tank in the kit's RF mode. Every one is an estimate. The bench aims its first transient with a large-signal shift of 0.963 and takes the first transient that lands within 10 MHz of 2.75 GHz; four corners landed at the first, ss_hot at the second.
 
-| Corner | pn_1mhz_dbc | Leeson | FM | Q | F (dB) | Ps (uW) | Kvco (MHz/V) | Code, vtune |
-|---|---|---|---|---|---|---|---|---|
-| tt | -109.7 | -122.8 | -110.0 | 10.6 | 4.0 | 669 | -497 | 0, 0.714 V |
-| ss_cold | -112.2 | -123.0 | -112.6 | 10.8 | 3.9 | 560 | -500 | 0, 0.660 V |
-| ss_hot | -111.0 | -121.4 | -111.5 | 10.6 | 3.5 | 523 | -462 | 0, 0.585 V |
-| ss_hot_bcs | -112.6 | -122.3 | -113.1 | 11.0 | 3.7 | 614 | -388 | 3, 0.618 V |
-| ff_hot_wcs | -109.1 | -122.0 | -109.3 | 10.8 | 3.7 | 606 | -437 | 0, 0.543 V |
+| Corner | pn_1mhz_dbc | Leeson | FM | Q | F (dB) | Ps (uW) | Kvco (MHz/V) | Code, vtune | f0 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -110.5 | -122.7 | -110.8 | 10.7 | 4.5 | 703 | -449 | 1, 0.678 V | 2.7407 GHz |
+| ss_cold | -112.1 | -122.6 | -112.5 | 10.6 | 4.5 | 608 | -507 | 0, 0.694 V | 2.7500 GHz |
+| ss_hot | -110.8 | -121.1 | -111.2 | 10.4 | 4.0 | 564 | -476 | 0, 0.613 V | 2.7517 GHz |
+| ss_hot_bcs | -112.6 | -121.9 | -113.1 | 10.9 | 4.2 | 636 | -386 | 3, 0.628 V | 2.7470 GHz |
+| ff_hot_wcs | -108.9 | -121.9 | -109.1 | 10.6 | 4.2 | 675 | -448 | 0, 0.571 V | 2.7504 GHz |
 
-The FM term sets the total at every corner. The 3 kOhm varactor feed resistor gives 40 to 76 % of S_v. At tt and ff_hot_wcs, the two worst corners, another 32 to 46 % comes from three devices of the bias block, whose noise on vgate reaches the varactor gates through the hold resistor and cb (the extraction renumbers the devices, so the log names them x1, x10 and x19). At the carrier M1 gives about 60 % of the active side's noise and the tail about 25 %. The loaded Q is near 10.7, below the inductor's 12, because the varactor and the resistors add about 1.5 ohm to its 7.2 ohm.
+The FM term sets the total at every corner. The 3 kOhm varactor feed resistor gives 39 to 76 % of S_v. At tt and ff_hot_wcs, the two worst corners, another 38 to 46 % comes from three devices of the bias block, whose noise on vgate reaches the varactor gates through the hold resistor and cb (the extraction renumbers the devices, so the log names them x1, x10 and x19). At the carrier M1 gives about 60 % of the active side's noise and the tail about 25 %. The loaded Q is 10.4 to 10.9, below the inductor's 12, because the varactor and the resistors add about 1.9 ohm to its 7.2 ohm (Re Zt 9.0 to 9.2 ohm).
 
 ## Limits of the method
 

@@ -1,16 +1,49 @@
 # CI run time
 
-The specification aims CI at 30 minutes. `.ci/run` on a clean clone takes 95 minutes (5710 s) on this machine's 8 cores (the CI run of commit 394933b, doc/ci_run.md), inside the plan's 120-minute hard limit but not inside the aim. Before the model bench it took 73 minutes (4363 s, the CI run of commit 7d54879). The row `ci_time` in `signoff/pending` keeps it open.
+The specification aims CI at 30 minutes, and CI is refused after 7200 s. `.ci/run` on a clean clone takes 101 minutes (6043 s) on this machine's 8 cores (the CI run of commit 3d3c859, doc/ci_run.md): inside the 7200 s, not inside the aim. The row `ci_time` in `signoff/pending` keeps it open.
+
+## Failure: CI over 7200 s
+
+The CI of commit 0a00e8a did not finish inside 7200 s: its spec check of `signoff/dubhe_tank.toml` alone took 6519 s, and the planted faults came after it. A local `.ci/run` of commit 361936d, its parent, whose benches are the same but for the stress bench's probe, took 7882 s: 6188 s of spec check and 1480 s of faults (1453 s of it the planted fault rt_oversized).
+
+Cause, read from the run folders of that local run (the times between each deck's writing and its log's):
+
+- The model bench ran 20 enable transients a corner, 11 of them on decks that the tune bench had already run, byte for byte but for the title and a comment line. Those 55 runs, at about 127 CPU-s each alone, held about 15 minutes of the 8 cores.
+- pnoise ran its transients one after another: the aimed one, a second aimed one after the first missed 2.75 GHz by more than 10 MHz (at all five corners), then the two Kvco transients. A fault reruns its bench corner after corner, so rt_oversized took 1453 s with one ngspice at a time.
+- The isolated p-well of commit 361936d added a configuration (zin at nine crossings, 67 s) and two planted faults (tail_narrow about 160 s, nbulay_missing 4 s), which are small beside these.
+
+Fix (commit 5e8c0f6), which changes no deck and no row:
+
+- `tools/spice_run.py` keeps each passed run of a shared deck in the signoff run's spec folder, under a hash of the deck without its title and comment lines. A bench that writes a deck of the same hash takes the finished run in place of simulating it. tune and model share their transients, tune and pnoise their AC sweep; a fault run keeps its own. Signoff empties the folder at every run. The model bench runs the middle tuning steps first, so that where both benches run at once, tune's ends are done by the time model asks for them. On tt, `signoff sim signoff/dubhe_tank.toml tune model --corner tt` gave the figures of the CI run of 361936d to the last digit (cover 27.544 MHz, model 0.0478 %).
+- pnoise aims its first AC search by the large-signal shift seen at the corners (0.963), and runs the two Kvco transients beside the aimed one: at ff_hot_wcs alone it took 104 s in place of about 290 s, landing at 2.7504 GHz (2.7553 GHz before) with -108.857 dBc/Hz (-108.955 before; the landing point moved Kvco from -442 to -448 MHz/V).
+- Commit 3d3c859 then set KLU in the macro's transient decks (below), which changes the decks but no row.
 
 ## Where the time goes
 
-Almost all of it is the spec check of `signoff/dubhe_tank.toml` (3756 s in the log of the run of commit 7d54879, and 466 s more for its two planted faults then). Its longest bench is tune: at each corner it runs 11 enable transients of 100 ns on the extracted macro (4 codes at both tuning ends to choose the covering code, then the 3 middle tuning steps of that code), and at ff_hot_wcs again for each of the 3 mismatch samples of cover_mismatch, 88 transients in all. One transient (code 1, vtune 0.6 V, tt: the deck `tune/tt/tran_c1_v0.6/run.sp` that signoff wrote in the CI run of commit 7d54879, copied to a scratch folder) takes 145 s of CPU on one thread when run alone with `ngspice -b run.sp`, so tune alone holds about 3.5 CPU-hours, about 27 minutes of the 8 cores. pnoise, vtune_ramp, vtune_step, stress and system add their own transients at every corner.
+These figures are from the run folders of the CI run of commit 3d3c859. A run's time is the time between the writing of its deck and of its log, so it includes the wait for a core: signoff runs eight bench-corner jobs at once, and tune, model and pnoise each run up to four ngspice processes inside a job, so the cores are oversubscribed: the sums below add up to 65906 s, against 39704 core-seconds in the 4963 s of the spec check.
 
-The model bench added 22 minutes to the spec check (4994 s against 3756 s). It runs the same deck for every code at all five tuning steps, 20 transients a corner and 100 in all, about 4 CPU-hours, because its rows need the three codes that the fit learns from as well as the held-out one. Benches share no results, so the 11 transients a corner that tune also runs are run twice. The two new planted faults added 134 s to the faults check (600 s against 466 s), because each reruns only a short bench (negres on zin, and the counter's logic bench).
+| Bench | Runs simulated | Sum of run times | From, to (s after the spec check began) |
+|---|---|---|---|
+| tune (five corners, three mismatch samples at ff_hot_wcs) | 96 | 26103 s | 0 to 4959 |
+| model (its own 9 transients a corner and the vtune pole) | 50 | 13553 s | 1492 to 3155 |
+| vtune_ramp | 5 | 5908 s | 2634 to 3921 |
+| system | 5 | 5626 s | 1291 to 2633 |
+| pnoise | 47 | 3726 s | 379 to 954 |
+| current (8 and 30 mismatch samples) | 30 | 3043 s | 980 to 4241 |
+| vtune_step | 5 | 2720 s | 2685 to 4090 |
+| every other bench | 96 | 5227 s | |
+
+The spec check took 4963 s. Its last 630 s are the tune runs of the three mismatch samples, which signoff starts after every other job. The faults check took 868 s, and its longest fault is rt_oversized (844 s): signoff runs a fault's corners one after another, and pnoise takes about 170 s a corner, of which about 40 s is the zin sweep and 70 to 90 s the three transients side by side. hold_to_vss ends after 527 s, tail_narrow and c1_oversized after about 228 s.
+
+Since the fix the model bench simulates 50 runs in place of 105 (55 taken from tune), pnoise 47 in place of 60, and each transient solves with KLU. The spec check went from 6188 s (local run of commit 361936d) to 5283 s (CI run of commit 5e8c0f6, whose last 25 minutes shared the cores with other runs) and 4963 s (commit 3d3c859), and the faults check from 1480 s to 868 s.
+
+KLU: on the tune transient of code 1 at vtune 0.6 V, tt (the deck of the CI run of commit 5e8c0f6, run side by side in two scratch folders while that CI ran) ngspice took 137 CPU-s with `.option klu` against 159 with its default sparse solver, and gave f 2775.0022 against 2775.0014 MHz, start-up 37.090 against 37.100 ns and buffer swing 824.806 against 824.803 mV. The kit's noise analysis does not run under KLU ("Noise simulation is not (yet) supported"), so only the macro's transient decks set it. Between the CI runs of commits 5e8c0f6 and 3d3c859 the figures moved in their last digits, and the step recovery time at ss_cold, which counts the last sample outside a 1 % band, from 7.9 to 8.3 ns.
+
+Left for later: the mismatch samples' tune runs could start first by moving their rows up in `signoff/dubhe_tank.toml`, which would fill the last 630 s with the short jobs; that was not tried.
 
 ## Attempts to shorten a transient
 
-Each attempt changed one line of the same copied deck. The deck as in CI ran alone, and the three attempts side by side, each on one thread of the otherwise idle 8 cores; f and start-up come from `tools/tune.py`'s `run_figures` on the written waveform.
+These attempts were made on the design of commit 7d54879. Each changed one line of the same copied deck. The deck as in CI ran alone, and the three attempts side by side, each on one thread of the otherwise idle 8 cores; f and start-up come from `tools/tune.py`'s `run_figures` on the written waveform.
 
 | Attempt | CPU time | f | start-up | Verdict |
 |---|---|---|---|---|
@@ -19,4 +52,4 @@ Each attempt changed one line of the same copied deck. The deck as in CI ran alo
 | trapezoidal integration | 121 s | 2767.27 MHz (+0.8) | 41.55 ns | not adopted: 16 % saved, and the change of method would need its own comparison with gear at every corner and code |
 | largest step 12 ps | 132 s | 2766.46 MHz (0.0) | 41.11 ns | not adopted: 9 % saved |
 
-None of these brings CI near 30 minutes: even halving every tune transient leaves about 14 minutes of the 8 cores for tune alone, beside the other long benches. What would reach the aim is fewer transients: choosing the code from the AC prediction and running only its neighbours, or running the tuning points of the mismatch samples on the real-number model once it exists. Both change what the rows judge, so neither is done here.
+What would reach the 30-minute aim is fewer transients: choosing the code from the AC prediction and running only its neighbours, or running the tuning points of the mismatch samples on the real-number model. Both change what the rows judge, so neither is done.
