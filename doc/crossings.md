@@ -1,6 +1,6 @@
 # Corner crossings
 
-The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on commit 5e8c0f6 (M1 in its isolated p-well), run on 2026-12-26. The tune line at ss_cold_bcs is older: it is from `signoff sim crossings/crossings.toml tune --corner ss_cold_bcs --samples 0` on the design before the isolated p-well, as recorded in commit c3b99a4, and was not rerun.
+The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on commit 5e8c0f6 (M1 in its isolated p-well), run on 2026-12-26. The tune line at ss_cold_bcs is from `signoff sim crossings/crossings.toml tune --corner ss_cold_bcs --samples 0` on commit cfde686, run on the same day.
 
 The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss and ff transistors, each with typical, wcs and bcs passives) are not here: CI runs them, through zin, in `signoff/low_supply_hot.toml` (2.395 worst, tt transistors with wcs passives, in the CI run of commit 3d3c859).
 
@@ -29,4 +29,4 @@ The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss
 
 Every block works at every crossing. Two rows miss, both as at the sign-off corners and both listed in signoff/pending. The divider gives no div8 edge from 300 mV at 3.3 GHz at ss_cold_bcs, as at ss_cold (the tune bench, where the buffer gives 700 mV or more, divides by exactly 8 there). The band overlap misses 1.0962 everywhere, as at the five corners.
 
-At ss_cold_bcs, where cold slow transistors and fast passives put the band highest, the tune bench on the design before the isolated p-well covered 2.60 to 2.85 GHz with code 3 and 13.15 MHz of margin, started in 36.2 to 37.1 ns, gave 758 to 840 mV at the buffer and divided by 8.0000 to 8.0002. The other crossings were not run through tune.
+At ss_cold_bcs, where cold slow transistors and fast passives put the band highest, the tune bench covers 2.60 to 2.85 GHz with code 3, the lowest band, and 4.4 MHz of margin: code 3 runs from 2884 MHz at vtune 0.1 V to 2596 MHz at 1.1 V, so the bottom of the band sets it. It starts in 32.0 to 33.5 ns, gives 758 to 833 mV at the buffer and divides by 8.0000. That margin is thinner than at any sign-off corner (10.1 MHz at ss_hot_bcs) and than the 9.4 MHz of the mismatch samples at ff_hot_wcs; mismatch was not run at this crossing. Capacitance added at the tank ports lowers the band, which widens this margin at the bottom and narrows the 34 MHz at the top, so the datasheet's port budget does not shrink here. Before M1's isolated p-well the same crossing gave 13.15 MHz. The other crossings were not run through tune.
