@@ -98,12 +98,13 @@ def _link_files(source, target):
 
 
 def take_shared(root, key, folder):
-    """Copy a finished run of the same deck into folder; its ngspice output, or None."""
+    """Copy a finished run of the same deck into folder; its ngspice output and the folder it
+    first ran in, or None."""
     entry = root / key
     if not (entry / DONE_MARK).is_file():
         return None
     _link_files(entry, folder)
-    return (folder / "run.log").read_text()
+    return (folder / "run.log").read_text(), (entry / DONE_MARK).read_text().strip()
 
 
 def publish_shared(root, key, folder):
@@ -130,15 +131,16 @@ def run(template, params, name, timeout_s=1800, shared=False):
     folder = run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    deck = folder / "run.sp"
-    deck.write_text(compose(template, params, f"{name} of {Path(template).stem}"))
+    text = compose(template, params, f"{name} of {Path(template).stem}")
+    (folder / "run.sp").write_text(text)
     root = shared_root(folder.parent) if shared else None
-    key = deck_key(deck.read_text(), (folder / ".spiceinit").read_text()) if root else None
+    key = deck_key(text, (folder / ".spiceinit").read_text()) if root else None
     if root is not None:
-        output = take_shared(root, key, folder)
-        if output is not None:
+        taken = take_shared(root, key, folder)
+        if taken is not None:
+            output, source = taken
             log(f"{name}: the same deck already ran in this signoff run; its result is taken "
-                f"from {(root / key / DONE_MARK).read_text().strip()}")
+                f"from {source}")
             return folder, output
     log(f"running {name} ({template}, {params})")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
