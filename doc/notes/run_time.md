@@ -33,6 +33,8 @@ These figures are from the run folders of the CI run of commit 3d3c859. A run's 
 | vtune_step | 5 | 2720 s | 2685 to 4090 |
 | every other bench | 96 | 5227 s | |
 
+CPU seconds against the budget: the specification's 30 minutes on 8 cores is 14,400 CPU-seconds. The run does not record CPU time per process (ngspice's logs carry none, and signoff keeps no rusage), so the table gives wall-clock spans, not CPU-seconds, and a true bench-by-bench CPU figure was not measured. The run's bounds are: 6043 s of wall time on 8 cores, at most 48,344 CPU-seconds, of which the spec check of `signoff/dubhe_tank.toml` is at most 39,704 (4963 s) and its faults at most 6,944 (868 s). From CPU times measured alone (a tune-deck transient about 110 to 140 CPU-s with KLU), the 133 tune-deck transients alone come to about 15,000 to 19,000 CPU-seconds, above the whole 14,400 budget.
+
 The spec check took 4963 s. Its last 630 s are the tune runs of the three mismatch samples, which signoff starts after every other job. The faults check took 868 s, and its longest fault is rt_oversized (844 s): signoff runs a fault's corners one after another, and pnoise takes about 170 s a corner, of which about 40 s is the zin sweep and 70 to 90 s the three transients side by side. hold_to_vss ends after 527 s, tail_narrow and c1_oversized after about 228 s.
 
 Since the fix the model bench simulates 50 runs in place of 105 (55 taken from tune), pnoise 47 in place of 60, and each transient solves with KLU. The spec check went from 6188 s (local run of commit 361936d) to 5283 s (CI run of commit 5e8c0f6, whose last 25 minutes shared the cores with other runs) and 4963 s (commit 3d3c859), and the faults check from 1480 s to 868 s.
