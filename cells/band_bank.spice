@@ -18,10 +18,10 @@ XR1 vbank drain1 vss rhigh w=0.5u l=72u ; about 200 kOhm
 * gate-side units, which move the bottom of each band
 * Near vtune 1.1 V the varactor is large and C_gate sets the frequency, so only a step in C_gate reaches
 * the bottom of the band, where the capacitor corners spread the frequency most.
-XG0 ind_gate gdrain0 cap_cmim w=4.7u l=4.7u ; 31 fF unit
+XG0 ind_gate gdrain0 cap_cmim w=5.1u l=5.1u ; 37 fF unit, large enough that code 3 reaches 2.60 GHz with slow transistors and bcs passives at -20 C and 1.32 V
 XGS0 gdrain0 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8 rfmode=1 pre_layout=0 ; 24 um, the gate node's larger swing needs a small off capacitance
 XGR0 vbank gdrain0 vss rhigh w=0.5u l=72u ; about 200 kOhm
-XG1 ind_gate gdrain1 cap_cmim w=6.7u l=6.7u ; 62 fF, two units
+XG1 ind_gate gdrain1 cap_cmim w=7.25u l=7.25u ; 73 fF, two units
 XGS1 gdrain1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=16 rfmode=1 pre_layout=0 ; twice the unit switch
 XGR1 vbank gdrain1 vss rhigh w=0.5u l=72u ; about 200 kOhm
 .ends band_bank

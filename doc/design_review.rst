@@ -164,6 +164,12 @@ Findings of the first cut's own work
      - The en row and both figures state them.
      - documents only
      - documented
+   * - W6
+     - No code reached 2.60 GHz at ss, bcs passives, -20 C, 1.32 V (code 3: 2601.5 MHz).
+     - major
+     - Gate-side band units enlarged (5.1, 7.25 um).
+     - ``signoff/cold_bcs.toml``: tune at 1.08 and 1.32 V, trapezoidal at 3 ps.
+     - fixed
 
 Review of the first cut
 -----------------------

@@ -22,8 +22,8 @@ set contact_cover 50
 set units {
     {XC1 12 XS1 64 2 XR1 band1 right}
     {XC0 8.5 XS0 32 2 XR0 band0 right}
-    {XG0 4.7 XGS0 16 1 XGR0 band0 left}
-    {XG1 6.7 XGS1 32 2 XGR1 band1 left}
+    {XG0 5.1 XGS0 16 1 XGR0 band0 left}
+    {XG1 7.25 XGS1 32 2 XGR1 band1 left}
 }
 
 # grids and heights in um

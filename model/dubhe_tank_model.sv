@@ -6,31 +6,31 @@
 module dubhe_tank_model #(
     // series tank
     parameter real L_H            = 5.0e-9,
-    parameter real C_GATE_F       = 1.3385e-12,
-    parameter real C_GATE_UNIT_F  = 17.59e-15,
-    parameter real C_TUNE_UNIT_F  = 55.61e-15,
+    parameter real C_GATE_F       = 1.2341e-12,
+    parameter real C_GATE_UNIT_F  = 25.03e-15,
+    parameter real C_TUNE_UNIT_F  = 59.85e-15,
     parameter real C_BLOCK_F      = 15.0e-12,
 
     // varactor array over the swing
-    parameter real C_VAR_LOW_F    = 1.0802e-12,
-    parameter real C_VAR_HIGH_F   = 2.2368e-12,
-    parameter real V_VAR_MID_V    = 0.8866,
-    parameter real V_VAR_WIDTH_V  = 0.4406,
+    parameter real C_VAR_LOW_F    = 1.1618e-12,
+    parameter real C_VAR_HIGH_F   = 2.6152e-12,
+    parameter real V_VAR_MID_V    = 0.9037,
+    parameter real V_VAR_WIDTH_V  = 0.4399,
 
     // vtune feed pole at both tuning ends
-    parameter real POLE_LOW_HZ    = 5.716e6,
-    parameter real POLE_HIGH_HZ   = 4.004e6,
+    parameter real POLE_LOW_HZ    = 5.723e6,
+    parameter real POLE_HIGH_HZ   = 4.008e6,
 
     // settled gate swing
-    parameter real AMP_VPP_V      = 1.3822,
-    parameter real AMP_SLOPE_V_PER_V = 0.1863,
-    parameter real AMP_CODE_V     = 0.0035,
+    parameter real AMP_VPP_V      = 1.3767,
+    parameter real AMP_SLOPE_V_PER_V = 0.1884,
+    parameter real AMP_CODE_V     = -0.0056,
 
     // start-up from en to 90 % of the swing, growth and final approach
-    parameter real STARTUP_NS     = 36.55,
-    parameter real STARTUP_SLOPE_NS_PER_V = 0.155,
-    parameter real GROWTH_NS      = 1.019,
-    parameter real SETTLE_NS      = 10.84,
+    parameter real STARTUP_NS     = 36.63,
+    parameter real STARTUP_SLOPE_NS_PER_V = 0.190,
+    parameter real GROWTH_NS      = 1.031,
+    parameter real SETTLE_NS      = 10.78,
 
     // clk_out starts at this share of the envelope. It is set by hand and not fitted, so
     // the first div8 edge is only within a few ns of the transistors' (doc/notes/model.md).

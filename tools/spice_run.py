@@ -54,7 +54,18 @@ def override_params(line, params):
     return line
 
 
-def compose(template, params, title):
+def edit_lines(body, edits):
+    """Replace whole lines of a template, each of which must be there exactly once."""
+    body = list(body)
+    for old, new in (edits or {}).items():
+        places = [index for index, line in enumerate(body) if line.strip() == old]
+        if len(places) != 1:
+            raise SimulationError(f"the line '{old}' is in the deck {len(places)} times, not once")
+        body[places[0]] = new
+    return body
+
+
+def compose(template, params, title, edits=None):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     body = (ROOT / template).read_text().splitlines()
@@ -63,6 +74,7 @@ def compose(template, params, title):
     body = [line for line in body[1:]
             if not line.strip().lower().startswith(".include $root/netlist/")]
     body = [line.replace("$ROOT", str(ROOT)) for line in body]
+    body = edit_lines(body, edits)
     body = [override_params(line, params) for line in body]
     missing = [name for name in params if not any(_sets(line, name) for line in body)]
     param_lines = [f".param {name}={params[name]}" for name in missing]
@@ -124,14 +136,16 @@ def publish_shared(root, key, folder):
         shutil.rmtree(scratch, ignore_errors=True)
 
 
-def run(template, params, name, timeout_s=1800, shared=False):
+def run(template, params, name, timeout_s=None, shared=False, edits=None):
     """Run one deck in its own folder. With shared, a finished run of a deck that simulates the
     same (same kit corner, cells, netlist and values) in another bench of the same signoff run is
-    taken instead of simulating it again, and this run is offered to the others."""
+    taken instead of simulating it again, and this run is offered to the others. edits maps a
+    whole line of the template to the line that replaces it. The bench's own time-out in the
+    signoff configuration ends a run that hangs; timeout_s adds one of its own."""
     folder = run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    text = compose(template, params, f"{name} of {Path(template).stem}")
+    text = compose(template, params, f"{name} of {Path(template).stem}", edits)
     (folder / "run.sp").write_text(text)
     root = shared_root(folder.parent) if shared else None
     key = deck_key(text, (folder / ".spiceinit").read_text()) if root else None

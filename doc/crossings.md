@@ -1,6 +1,6 @@
 # Corner crossings
 
-The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on commit 5e8c0f6 (M1 in its isolated p-well), run on 2026-12-26. The tune line at ss_cold_bcs is from `signoff sim crossings/crossings.toml tune --corner ss_cold_bcs --samples 0` on commit cfde686, run on the same day.
+The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), run on 2026-12-26. Only the zin figures moved against the run before that change; the blocks that the other benches run were not changed.
 
 The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss and ff transistors, each with typical, wcs and bcs passives) are not here: CI runs them, through zin, in `signoff/low_supply_hot.toml` (2.395 worst, tt transistors with wcs passives, in the CI run of commit 3d3c859).
 
@@ -24,9 +24,9 @@ The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss
 | buffer_swing buffer_vpp_mv | at least 300 | 707.4 | 780.4 | 727.4 | 774.0 | 742.5 |
 | deadtank div8_edges | 0 | 0 | 0 | 0 | 0 | 0 |
 | divider_speed div_ratio_3g3 | 7.99 to 8.01 | no division | 7.9983 | 7.9996 | 7.9992 | 8.0000 |
-| zin negres_ratio | at least 2 | 2.860 | 2.741 | 2.506 | 2.835 | 2.771 |
-| zin band_overlap_ratio | at least 1.0962 | 1.0893 | 1.0924 | 1.0921 | 1.0905 | 1.0879 |
+| zin negres_ratio | at least 2 | 2.779 | 2.659 | 2.434 | 2.753 | 2.693 |
+| zin band_overlap_ratio | at least 1.0962 | 1.0889 | 1.0919 | 1.0916 | 1.0900 | 1.0874 |
 
 Every block works at every crossing. Two rows miss, both as at the sign-off corners and both listed in signoff/pending. The divider gives no div8 edge from 300 mV at 3.3 GHz at ss_cold_bcs, as at ss_cold (the tune bench, where the buffer gives 700 mV or more, divides by exactly 8 there). The band overlap misses 1.0962 everywhere, as at the five corners.
 
-At ss_cold_bcs, where cold slow transistors and fast passives put the band highest, the tune bench covers 2.60 to 2.85 GHz with code 3, the lowest band, and 4.4 MHz of margin: code 3 runs from 2884 MHz at vtune 0.1 V to 2596 MHz at 1.1 V, so the bottom of the band sets it. It starts in 32.0 to 33.5 ns, gives 758 to 833 mV at the buffer and divides by 8.0000. That margin is thinner than at any sign-off corner (10.1 MHz at ss_hot_bcs) and than the 9.4 MHz of the mismatch samples at ff_hot_wcs; mismatch was not run at this crossing. Capacitance added at the tank ports lowers the band, which widens this margin at the bottom and narrows the 34 MHz at the top, so the datasheet's port budget does not shrink here. Before M1's isolated p-well the same crossing gave 13.15 MHz. The other crossings were not run through tune.
+Slow cold transistors with bcs passives put the band highest, and there the bottom of code 3, the lowest band, sets the cover. CI runs the tune bench at that pairing at 1.08 V and 1.32 V, with vddd following vdd, in `signoff/cold_bcs.toml` (trapezoidal integration at 3 ps, codes 2 and 3, the end that sets the margin rerun at 1.5 ps); its figures are in the README. With fast transistors and bcs passives at 1.32 V, which CI does not run, `signoff sim` of the tune bench on a copy of the project with the same circuit and the same integration gave 7.135 MHz at -20 C and 12.73 MHz at 85 C, both with code 2 and set by its bottom, with shifts of -0.225 and -0.271 MHz at half the step; code 3's top reached 2850 MHz at -20 C. The other crossings were not run through tune.

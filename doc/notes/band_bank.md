@@ -6,8 +6,8 @@ The bank switches capacitance onto both ends of the tank from the static code on
 |---|---|---|---|---|
 | tuning, band0 | XC0, 8.5 x 8.5 um | XS0, 16 units of two 2 um fingers | drain0 | band0 |
 | tuning, band1 | XC1, 12 x 12 um | XS1, 32 units | drain1 | band1 |
-| gate, band0 | XG0, 4.7 x 4.7 um | XGS0, 8 units | gdrain0 | band0 |
-| gate, band1 | XG1, 6.7 x 6.7 um | XGS1, 16 units | gdrain1 | band1 |
+| gate, band0 | XG0, 5.1 x 5.1 um | XGS0, 8 units | gdrain0 | band0 |
+| gate, band1 | XG1, 7.25 x 7.25 um | XGS1, 16 units | gdrain1 | band1 |
 
 The units were re-sized after the first drawing, when the tank was re-centred on the extracted blocks; the layout figures further down are from the first drawing.
 

@@ -39,7 +39,7 @@ The frequency of the covering code is a true prediction, because none of its run
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the model bench in the CI run of commit 361936d, whose tt figures were freq_error_pct 0.048, fit_error_pct 0.041, amp_error_pct 1.12 and start-up 36.67 ns against 37.42 ns. The CI run of commit 3d3c859, whose transients solve with KLU, printed the same tt figures but for the transistors' start-up (37.43 ns), with the fitted capacitances within 0.5 % of the defaults and the start-up slope at 0.165 ns/V against 0.155. `tests/cases/model_runs_tt.json` is the record of an earlier tt run (the working tree that became commit 2807ff3, before M1's isolated well), kept as a test input of the fit, not as the defaults' source.
+The module's default parameters are the tt fit of the model bench from `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), whose tt figures were freq_error_pct 0.0522, fit_error_pct 0.0357, amp_error_pct 1.103 and start-up 36.8 ns against 37.48 ns. The fitted capacitances moved by up to 17 % against the fit before that change (C_VAR_HIGH_F 2.24 to 2.62 pF, C_GATE_F 1.34 to 1.23 pF) while the frequencies they give moved by a few MHz, because the fit is not unique. `tests/cases/model_runs_tt.json` is the record of an earlier tt run (the working tree that became commit 2807ff3, before M1's isolated well), kept as a test input of the fit, not as the defaults' source.
 
 ## Records on the model
 

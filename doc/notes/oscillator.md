@@ -75,6 +75,24 @@ Each of the first seven stays within 2.3 % of the limit and spends a margin that
 
 The listed misses moved as follows between the CI run of commit 394933b (body on vss) and the CI runs of commits 361936d and 5e8c0f6 (isolated well): band_overlap 1.0885 to 1.0893 (better), varactor_ratio 2.51 and divider_speed (no division at ss_cold) unchanged, and phase_noise_stretch -109.1 to -108.955 dBc/Hz at ff_hot_wcs, 0.15 dB worse against a miss of 2.9 dB, so under a tenth of it. The pnoise bench of commit 5e8c0f6 lands its transient at 2.7504 GHz in place of 2.7553 GHz, and reads -108.857 dBc/Hz there (doc/notes/run_time.md).
 
+### Band too high with slow transistors and bcs passives, cold
+
+Slow cold transistors with bcs passives put the band highest, and there the bottom of code 3, the lowest band, sets the cover. Before the gate-side units were enlarged, the tune bench at ss transistors, bcs passives, -20 C and 1.32 V (vddd following vdd) settled code 3 at 2601.5 MHz at vtune 1.1 V, 1.53 MHz above 2.60 GHz, so no code covered; codes 0, 1 and 2 bottomed out at 2677, 2651 and 2624 MHz. The same corner at 1.08 V had kept 2.5 MHz, and before the isolated well 11.1 MHz. The isolated well (M1's body on its source, the smaller C2 beside the well's junction, 42 tail fingers) had moved every band up, and a higher supply lifts the bottom of code 3 by a few MHz more. No configuration ran tune at that pairing, and the tune bench's gear integration at 8 ps reads the bottom of the band about 2 to 3 MHz low there, as large as the margin.
+
+The configuration `signoff/cold_bcs.toml` runs tune at that pairing at 1.08 V and 1.32 V with the trapezoidal rule at steps of at most 3 ps, and reruns the end that sets the margin at 1.5 ps. Its first run, on the design before the mend (`signoff sim signoff/cold_bcs.toml tune --corner ss_cold_bcs_high --samples 0`), gave a cover margin of -1.53 MHz and a shift of -0.208 MHz at half the step (0.136 of the margin), so both of its rows missed.
+
+The mend enlarges the gate-side band units, XG0 from 4.7 to 5.1 um and XG1 from 6.7 to 7.25 um (37 and 73 fF). A unit on ind_gate moves the bottom of its code, and code 3 holds both units, so the bottom of code 3 moves most and code 0, which sets the top of the band at ff_hot_wcs, hardly moves. These runs of the zin bench (AC, `signoff sim` on a copy of the project with the corners named below) and of the tune bench (`signoff sim signoff/cold_bcs.toml tune --samples 0`, and the same bench on that copy for ff transistors) were made with the isolated well, before the commit that enlarged the units:
+
+| Attempt | Change | AC: code 3 bottom at ss_cold_bcs, 1.32 V | AC: worst negres (ss_hot), band overlap (ss_hot_bcs) | Transients | Verdict |
+|---|---|---|---|---|---|
+| as drawn before | XG0 4.7 um, XG1 6.7 um | 2730.0 MHz | 2.430, 1.0893 | cover -1.53 MHz at 1.32 V | the fault |
+| 1 | XG0 4.95 um, XG1 7.05 um | 2722.6 MHz (-7.4) | 2.384, 1.0891 | not run | too small: about 6 MHz of margin at 1.32 V by the AC shift |
+| 2 | XG0 5.1 um, XG1 7.25 um | 2718.1 MHz (-11.9) | 2.357, 1.0889 | cover 10.538 MHz at 1.32 V and 14.486 MHz at 1.08 V (code 3, half-step shifts -0.204 and -0.224 MHz); ff with bcs passives at 1.32 V: 7.135 MHz at -20 C and 12.73 MHz at 85 C (code 2) | kept |
+
+The gate-side units also move the top of each code almost as far as its bottom (code 3's top 10.7 MHz lower in the AC run of attempt 2), so the margin at ff with bcs passives at -20 C and 1.32 V moved from the top of code 3 (9.9 MHz before) to the bottom of code 2. They cost negres, 0.073 at ss_hot, because they load ind_gate (Re Za at code 3 and vtune 0.1 V from -20.92 to -20.31 ohm there, the loss at 8.61 to 8.62 ohm). The band overlap moved 0.0004 lower, under a tenth of its listed miss (0.0069).
+
+Not tried: a larger C1 lowers every code by about the same ratio (the planted fault c1_oversized lowers every band by about 1.5 % for 8.5 % more side), which takes the top of code 0 at ff_hot_wcs down as far as the bottom of code 3, and that top holds the thinnest cover of the mismatch samples; larger tuning-side units move the tops of codes 1 to 3 far more than their bottoms.
+
 ## Core layout
 
 `layout/osc_core.tcl` draws the core from the kit's Magic generators and wires it with painted boxes and via areas. Every device size is a variable at the top of the script, so you can re-centre C1 and C2 by changing `c1_side` and `c2_unit` (both were redrawn at other sizes and still passed DRC and LVS). `make layout` writes `build/layout/osc_core.gds`, and `signoff run signoff/osc_core.toml` checks DRC, LVS and extraction and runs `core_za` on the extracted netlist in the kit's RF mode. You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py -rd cell=osc_core`.
