@@ -165,7 +165,7 @@ The model bench fits the model at every corner from 20 extracted tune transients
 
 The frequency and swing errors are predictions for a code that the fit never saw. The start-up is fitted to the covering code's own five runs, so its two columns show only how well a straight line in vtune holds. The fitted capacitances are not unique (at ss_cold the varactor's upper capacitance comes out at 7.6 pF, against about 2.2 pF at tt), so only the frequency they give is judged. The model's first div8 edge after en is within 1.6 to 3.9 ns of the transistors' (doc/notes/model.md). The module's default parameters are the tt fit.
 
-`make model-records` sweeps the model with its tt parameters over every code and 41 vtune steps. Its Kvco runs from -80 to -102 MHz/V at 0.1 V to -411 to -500 MHz/V near 0.85 V, the steepest being 4.9 to 5.2 times the flattest for each code (the record in doc/notes/model.md, model).
+`make model-records` sweeps the model with its tt parameters over every code and 41 vtune steps. Its Kvco runs from -80 to -103 MHz/V at 0.1 V to -415 to -501 MHz/V near 0.85 V, the steepest being 4.9 to 5.2 times the flattest for each code (the record in doc/notes/model.md, model).
 
 ## Layout
 

@@ -43,14 +43,14 @@ The module's default parameters are the tt fit of the model bench from `signoff 
 
 ## Records on the model
 
-`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit 0a00e8a gave:
+`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit d5e4a3f gave:
 
 | Code | f over 0.1 to 1.1 V | Kvco, flattest to steepest | Steepest over flattest | Swing | Start-up |
 |---|---|---|---|---|---|
-| 0 | 2.9460 to 2.6006 GHz | -102 to -500 MHz/V | 4.90 | 1289 to 1475 mV | 36.5 to 36.7 ns |
-| 1 | 2.8949 to 2.5729 GHz | -94 to -467 MHz/V | 4.98 | 1293 to 1479 mV | 36.5 to 36.7 ns |
-| 2 | 2.8473 to 2.5463 GHz | -86 to -438 MHz/V | 5.08 | 1296 to 1482 mV | 36.5 to 36.7 ns |
-| 3 | 2.8029 to 2.5206 GHz | -80 to -411 MHz/V | 5.15 | 1300 to 1486 mV | 36.5 to 36.7 ns |
+| 0 | 2.9445 to 2.5987 GHz | -103 to -501 MHz/V | 4.88 | 1282 to 1471 mV | 36.6 to 36.8 ns |
+| 1 | 2.8905 to 2.5673 GHz | -94 to -469 MHz/V | 4.98 | 1277 to 1465 mV | 36.6 to 36.8 ns |
+| 2 | 2.8400 to 2.5371 GHz | -86 to -441 MHz/V | 5.10 | 1271 to 1460 mV | 36.6 to 36.8 ns |
+| 3 | 2.7926 to 2.5081 GHz | -80 to -415 MHz/V | 5.20 | 1266 to 1454 mV | 36.6 to 36.8 ns |
 
 Kvco is flattest at 0.1 V and steepest near 0.85 V, where the accumulation varactor turns on. A PLL loop designed for the steepest Kvco sees a loop gain about five times lower at the bottom of the tuning range. The model is deterministic, so its start-up has no spread. The spread of the transistors' start-up over mismatch is judged by the row startup_mismatch, not here.
 
