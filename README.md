@@ -88,7 +88,7 @@ The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing i
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 3d3c859 took 6043 s, 101 minutes, on this machine's 8 cores (the run's last line, `ci: finished in 6043 s`). Of that, the spec check of `signoff/dubhe_tank.toml` took 4963 s and its five planted faults 868 s (the seconds on signoff's spec and faults lines of that configuration); the build, the 312 tests, the six block configurations (59 s for the divider's spec check, 4 s or less for each other check) and `signoff/low_supply_hot.toml` (72 s) took the rest. The lines are copied in doc/ci_run.md. CI is refused after 7200 s, and the CI of commit 0a00e8a did not finish inside it; the tune and model benches now take each other's identical transients, pnoise runs its transients side by side, and the macro's transient decks solve with KLU (doc/notes/run_time.md). 101 minutes is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit 3d3c859 took 6043 s, 101 minutes, on the 8 cores of an earlier session's machine (the run's last line, `ci: finished in 6043 s`), and the CI of commit abebf15, with the same benches, 7147 s on the machine that judges the project. Of the 6043 s, the spec check of `signoff/dubhe_tank.toml` took 4963 s and its five planted faults 868 s; the lines are copied in doc/ci_run.md. CI is refused after 7200 s. Since then `signoff/cold_bcs.toml` adds 14 trapezoidal transients, which CI runs beside the macro's planted faults, and the macro's mismatch rows of tune start before its short jobs (doc/notes/run_time.md). No whole CI run of these commits was made: this session's machine runs ngspice about 2.4 times slower, about four hours for CI. Even 101 minutes is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # CI run time
 
-The specification aims CI at 30 minutes, and CI is refused after 7200 s. `.ci/run` on a clean clone takes 101 minutes (6043 s) on this machine's 8 cores (the CI run of commit 3d3c859, doc/ci_run.md): inside the 7200 s, not inside the aim. The row `ci_time` in `signoff/pending` keeps it open.
+The specification aims CI at 30 minutes, and CI is refused after 7200 s. `.ci/run` on a clean clone took 101 minutes (6043 s) on the 8 cores of an earlier session's machine (the CI run of commit 3d3c859, doc/ci_run.md), and the CI of commit abebf15, with the same benches, 7147 s on the machine that judges the project: inside the 7200 s, not inside the aim. The row `ci_time` in `signoff/pending` keeps it open. No whole CI run of the commits for issue 21 was made (below).
 
 ## Failure: CI over 7200 s
 
@@ -17,6 +17,25 @@ Fix (commit 5e8c0f6), which changes no deck and no row:
 - `tools/spice_run.py` keeps each passed run of a shared deck in the signoff run's spec folder, under a hash of the deck without its title and comment lines. A bench that writes a deck of the same hash takes the finished run in place of simulating it. tune and model share their transients, tune and pnoise their AC sweep; a fault run keeps its own. Signoff empties the folder at every run. The model bench runs the middle tuning steps first, so that where both benches run at once, tune's ends are done by the time model asks for them. On tt, `signoff sim signoff/dubhe_tank.toml tune model --corner tt` gave the figures of the CI run of 361936d to the last digit (cover 27.544 MHz, model 0.0478 %).
 - pnoise aims its first AC search by the large-signal shift seen at the corners (0.963), and runs the two Kvco transients beside the aimed one: at ff_hot_wcs alone it took 104 s in place of about 290 s, landing at 2.7504 GHz (2.7553 GHz before) with -108.857 dBc/Hz (-108.955 before; the landing point moved Kvco from -442 to -448 MHz/V).
 - Commit 3d3c859 then set KLU in the macro's transient decks (below), which changes the decks but no row.
+
+## The cold_bcs configuration and the order of the runs
+
+The CI of commit abebf15, whose benches are those of commit 3d3c859 (6043 s on the machine of that session), passed in 7147 s on the machine that judges the project, 53 s inside the 7200 s. The configuration `signoff/cold_bcs.toml` then added 14 transients with the trapezoidal rule at 3 ps or 1.5 ps, each about twice the CPU time of a gear run at 8 ps.
+
+Changes to the order of the runs (commit e3fdf17), which change no row:
+
+- The other configurations start when the macro's planted faults begin (their folder appears in the macro's run folder), or when the macro's run ends. signoff runs each of the five faults with one core, and in the CI run of commit 3d3c859 they left most of the 8 cores idle for 868 s. cold_bcs, the longest of the others, starts beside the rest.
+- The rows cover_mismatch and startup_mismatch lead the project rows of `signoff/dubhe_tank.toml`, so that their tune runs, the longest jobs of those rows, no longer start after every other job (the last 630 s of the spec check of commit 3d3c859).
+- `patience = 2` in `signoff/dubhe_tank.toml` doubles every bench's time-out, because the tune bench's 30 minutes ended all five tune jobs in a CI run on this session's machine (below).
+
+## Failure: no whole CI run in the session of issue 21
+
+This session's machine runs ngspice about 2.4 times slower than the machine of the earlier sessions: the tune transient of code 1 at vtune 1.1 V, tt (gear, 8 ps, KLU, the deck of the stopped CI run of commit e3fdf17) took 336 CPU-s alone on the idle machine, against 137 to 145 CPU-s recorded for the same kind of deck before (the table below). Two CI runs were started and stopped:
+
+- Commit d5e4a3f ran the macro's configuration with `-j 15` (three cores for each planted fault) and every other configuration beside it from the start, about 40 ngspice processes at once. Tune transients took 1200 to 1860 s from deck to log, which at about 40 processes on 8 cores is about 240 to 370 CPU-s each, the machine's speed alone. It was stopped after 40 minutes, before any time-out showed, because the run as a whole could not end inside the session.
+- Commit e3fdf17 ran at signoff's default cores. 30 minutes after the tune jobs began, none of their processes was left, each with a deck written and no log, as the bench's 30-minute time-out ends them; 4 to 9 of their 11 transients were done (600 to 1080 s each at about 25 processes). It was stopped then.
+
+At that speed a whole `.ci/run` takes about 2.4 times 6043 s, four hours, more than the session had left. The figures of the five corners in the README and datasheet are therefore from `signoff sim` runs of single benches on the working tree (each line names its run), and the whole CI of the final commit was not run here.
 
 ## Where the time goes
 
@@ -41,7 +60,7 @@ Since the fix the model bench simulates 50 runs in place of 105 (55 taken from t
 
 KLU: on the tune transient of code 1 at vtune 0.6 V, tt (the deck of the CI run of commit 5e8c0f6, run side by side in two scratch folders while that CI ran) ngspice took 137 CPU-s with `.option klu` against 159 with its default sparse solver, and gave f 2775.0022 against 2775.0014 MHz, start-up 37.090 against 37.100 ns and buffer swing 824.806 against 824.803 mV. The kit's noise analysis does not run under KLU ("Noise simulation is not (yet) supported"), so only the macro's transient decks set it. Between the CI runs of commits 5e8c0f6 and 3d3c859 the figures moved in their last digits, and the step recovery time at ss_cold, which counts the last sample outside a 1 % band, from 7.9 to 8.3 ns.
 
-Left for later: the mismatch samples' tune runs could start first by moving their rows up in `signoff/dubhe_tank.toml`, which would fill the last 630 s with the short jobs; that was not tried.
+The mismatch samples' tune runs now start before the short jobs of the project rows (above).
 
 ## Attempts to shorten a transient
 
