@@ -50,13 +50,13 @@ Findings of the first review
      - Re Za over tank loss fell to about 1.6 at ss_hot at the top of the band.
      - major
      - M1 at 640 um and 4.2 mA (gm about 60 mS) in an isolated p-well with its body on its source, C_gate set by C1 against the tuning range, drain at RF ground. Finding A re-centred it on real losses.
-     - zin at every corner, every code (2.430 worst, ss_hot, extracted and in RF mode). negres_mismatch with 8 samples at tt (2.642 worst). zin at nine pairings of transistor and passive corners at 1.08 V and 85 C (2.395 worst, ``signoff/low_supply_hot.toml``).
+     - zin at every corner, every code (2.357 worst, ss_hot, extracted and in RF mode). negres_mismatch with 8 samples at tt (2.566 worst). zin at nine pairings of transistor and passive corners at 1.08 V and 85 C (2.324 worst, ``signoff/low_supply_hot.toml``). Runs on commit 610647c.
      - fixed
    * - 7
      - The corners paired slow transistors with slow passives only, so the true frequency extremes were never run.
      - major
      - Five corners, with ss_hot_bcs and ff_hot_wcs. The divider is sized for 3.3 GHz.
-     - tune at ss_hot_bcs (code 3, margin 10.1 MHz) and ff_hot_wcs (code 0, margin 13.2 MHz). The other crossings were run once with ``make crossings`` (doc/crossings.md).
+     - tune at ss_hot_bcs (code 3, margin 12.2 MHz) and ff_hot_wcs (code 0, margin 11.9 MHz), on commit 610647c. ``signoff/cold_bcs.toml`` runs tune with ss transistors and bcs passives at -20 C. The other crossings were run once with ``make crossings`` (doc/crossings.md).
      - fixed
    * - 8
      - The cascode mirror could not reach vgate at 1.08 V, so vgate followed vdd.
@@ -112,7 +112,7 @@ Cases of the second review
      - Dice between the corners could fall in a gap where no code covers the band.
      - major
      - The project row band_overlap asks, from the zin sweep, that the next code's top over this code's bottom is at least 2.85/2.60.
-     - zin at every corner (1.0893 worst, ss_hot_bcs, against 1.0962). The RF-mode varactor narrows each code's range (finding A). The transient cover row holds at every corner.
+     - zin at every corner (1.0889 worst, ss_hot_bcs, against 1.0962, commit 610647c). The RF-mode varactor narrows each code's range (finding A). The transient cover row holds at every corner.
      - open (pending)
    * - 5
      - Rows that require extracted transistors can all pass on the schematic.
@@ -156,7 +156,7 @@ Findings of the first cut's own work
      - Negres 1.987 (tt) and 1.995 (ff) with wcs passives at 1.08 V and 85 C, which no corner ran.
      - major
      - M1's body on its source, in an isolated p-well.
-     - ``signoff/low_supply_hot.toml``: zin at nine crossings, 2.395 worst.
+     - ``signoff/low_supply_hot.toml``: zin at nine crossings, 2.324 worst.
      - fixed
    * - W5
      - The datasheet gave start-up and pushing without their conditions, and en raised with vdd starts 205 to 261 ns after the ramp.
@@ -188,7 +188,7 @@ Review of the first cut
      - The device models left out the tank's losses. In the kit's RF mode a 1 um varactor unit reads Q 1.7 at 1.1 V, negres fell to 1.5 at ss_hot and no code covered the band.
      - blocker
      - Every MOS on the tank is in the kit's RF mode, on the schematic (with m for parallel units) and in the extraction, which signoff copies from the schematic. The varactor is 172 units of 4 um by 0.35 um (Q 43 to 6.4), redrawn to halve its wiring; the tail, buffer and bank were re-sized and the bank got units on ind_gate. Five recorded attempts in doc/notes/oscillator.md, with a hand estimate of the losses.
-     - zin, tune, pnoise and cv at every corner on the extracted blocks: negres 2.430 worst (ss_hot, M1's body on its source), cover 10.1 MHz worst (ss_hot_bcs), phase noise -108.9 dBc/Hz worst. The unit's C ratio (2.51, row varactor_ratio) and band_overlap (1.0893) stay unmet, with the inversion-mode figures as a recommendation for the specification.
+     - zin, tune, pnoise and cv at every corner on the extracted blocks: negres 2.357 worst (ss_hot, M1's body on its source), cover 11.9 MHz worst (ff_hot_wcs), phase noise -108.9 dBc/Hz worst (runs on commit 610647c; pnoise at ff_hot_wcs alone). The unit's C ratio (2.51, row varactor_ratio) and band_overlap (1.0889) stay unmet, with the inversion-mode figures as a recommendation for the specification.
      - fixed; two project rows pending
    * - B
      - A vtune step dragged the tank's DC node through cb and stopped the oscillator for microseconds.

@@ -25,22 +25,24 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), five corners, unless the row says otherwise. The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+The figures of the tune and zin benches at the five corners, of the phase noise at ff_hot_wcs, of the 8 zin mismatch samples and of the two project configurations `signoff/low_supply_hot.toml` and `signoff/cold_bcs.toml` are from runs on commit 610647c on 2026-12-27: `signoff sim signoff/dubhe_tank.toml tune zin --samples 0`, `... pnoise --corner ff_hot_wcs --samples 0`, `... zin --corner tt --samples 8`, `signoff run signoff/low_supply_hot.toml` and `signoff run signoff/cold_bcs.toml`. Every other figure is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone of commit 3d3c859 on 2026-12-26 (its check lines are copied in doc/ci_run.md), before the gate-side band units were enlarged, and was not rerun; no whole CI run of the later commits was made (Run time below). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
-| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 10.1 MHz | ss_hot_bcs | tune | extracted |
-| Same, typical corner | at least 0 MHz | 27.5 MHz | tt | tune | extracted |
-| Same, 3 mismatch samples | at least 0 MHz | 9.4 MHz | ff_hot_wcs | tune | extracted |
+| Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 11.9 MHz | ff_hot_wcs | tune | extracted |
+| Same, typical corner | at least 0 MHz | 33.3 MHz | tt | tune | extracted |
+| Same, 3 mismatch samples (before the gate-side units were enlarged, not rerun) | at least 0 MHz | 9.4 MHz | ff_hot_wcs | tune | extracted |
+| Same, ss transistors with bcs passives at -20 C, 1.08 V and 1.32 V, trapezoidal rule at 3 ps, codes 2 and 3 (project, `signoff/cold_bcs.toml`) | at least 0 MHz | 10.5 MHz (14.5 MHz at 1.08 V) | ss, bcs, -20 C, 1.32 V | tune | extracted |
+| Shift of that margin when its end is rerun at 1.5 ps, over the margin (project) | at most 0.1 | 0.019 (-0.204 MHz) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ss_hot | tune | extracted |
-| Negative resistance over tank loss, every code and vtune | at least 2 | 2.430 | ss_hot | zin | extracted |
-| Same, 8 mismatch samples | at least 2 | 2.642 | tt | zin | extracted |
-| Same, at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (project, `signoff/low_supply_hot.toml`) | at least 2 | 2.395 | tt, wcs passives | zin | extracted |
-| Tank reactance slope | at least 0 | 39.5 ohm/GHz | ss_hot_bcs | zin | extracted |
-| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -108.9 dBc/Hz | ff_hot_wcs | pnoise | extracted |
+| Negative resistance over tank loss, every code and vtune | at least 2 | 2.357 | ss_hot | zin | extracted |
+| Same, 8 mismatch samples | at least 2 | 2.566 | tt | zin | extracted |
+| Same, at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (project, `signoff/low_supply_hot.toml`) | at least 2 | 2.324 | tt, wcs passives | zin | extracted |
+| Tank reactance slope | at least 0 | 39.6 ohm/GHz | ss_hot_bcs | zin | extracted |
+| Phase noise at 1 MHz from 2.75 GHz (estimate; ff_hot_wcs, the worst corner of commit 3d3c859, alone rerun) | at most -106 dBc/Hz | -108.9 dBc/Hz | ff_hot_wcs | pnoise | extracted |
 | Same, stretch | at most -112 dBc/Hz | -108.9 dBc/Hz (missed) | ff_hot_wcs | pnoise | extracted |
 | Buffer swing into the inverter | at least 300 mV | 689 mV | ss_hot | tune | extracted |
-| Divide ratio | 7.99 to 8.01 | 8.0002 | tt | tune | extracted |
+| Divide ratio | 7.99 to 8.01 | 7.9998 | ss_cold | tune | extracted |
 | Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias | extracted |
 | Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias | schematic |
 | Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.329 mA | tt | current | extracted |
@@ -52,7 +54,7 @@ Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci
 | Routed counter, route and antenna violations | 0 | 0 | flow | flow | routed counter |
 | Routed counter, setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.231 ns | slow | flow | routed counter |
 | Routed counter, hold slack, same | at least 0 ns | 0.114 ns | fast | flow | routed counter |
-| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0893 (missed) | ss_hot_bcs | zin | extracted |
+| Next code's top over this code's bottom (project) | at least 1.0962 | 1.0889 (missed) | ss_hot_bcs | zin | extracted |
 | Bandwidth from vtune to the varactor gates (project) | at least 2 MHz | 2.22 MHz | ss_cold | vtune_bw | extracted |
 | Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed | extracted |
 | div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank | extracted |
@@ -66,12 +68,12 @@ Every figure below is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci
 | Recovery to 1 % after the steps (project) | at most 100 ns | 8.3 ns | ss_cold | vtune_step | extracted |
 | Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.349 V | ff_hot_wcs | stress | extracted |
 | Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.405 mA | tt | current | extracted |
-| Start-up, 3 mismatch samples (project) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
+| Start-up, 3 mismatch samples (project; before the gate-side units were enlarged, not rerun) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
 | Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
 
-Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six end in SIGNOFF PASS in the same CI run, and so does `signoff/low_supply_hot.toml`, which runs the zin bench at the nine crossings of the row above.
+Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six ended in SIGNOFF PASS in the CI run of commit 3d3c859, and `signoff/band_bank.toml`, whose block changed since, again on commit d5e4a3f (`signoff run`, this session). `signoff/low_supply_hot.toml`, which runs the zin bench at the nine crossings of the row above, and `signoff/cold_bcs.toml` ended in SIGNOFF PASS in their runs on commit 610647c.
 
 | Block | Area (um2) | Row | Worst |
 |---|---|---|---|
@@ -84,7 +86,7 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml` is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
+The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit 3d3c859, is SIGNOFF OPEN; it was not run whole since. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
 
 ## Run time
 

@@ -2,7 +2,7 @@
 
 The five sign-off corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges also allow the crossings below, which CI does not run. You run them with `make crossings`, which runs each block's shortest bench and the macro's AC bench (zin) once at every corner of `crossings/crossings.toml`, with the drawn blocks extracted as in the sign-off. The results below are from that command on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), run on 2026-12-26. Only the zin figures moved against the run before that change; the blocks that the other benches run were not changed.
 
-The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss and ff transistors, each with typical, wcs and bcs passives) are not here: CI runs them, through zin, in `signoff/low_supply_hot.toml` (2.395 worst, tt transistors with wcs passives, in the CI run of commit 3d3c859).
+The pairings of 1.08 V and 85 C with every transistor and passive corner (tt, ss and ff transistors, each with typical, wcs and bcs passives) are not here: CI runs them, through zin, in `signoff/low_supply_hot.toml` (2.324 worst, tt transistors with wcs passives, `signoff run signoff/low_supply_hot.toml` on commit 610647c).
 
 | Corner | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|

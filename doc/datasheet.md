@@ -2,7 +2,7 @@
 
 dubhe-tank is an S-band VCO hard macro for IHP SG13G2 with a band-select bank, a buffer, a divide-by-8 and a test-mode frequency counter. You connect a 5 nH inductor of Q 12 or better between ind_gate and ind_tune, choose the band code once at test, and steer vtune from the PLL loop filter.
 
-Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), unless a line names another run or says model, schematic or flow. Model figures come from the real-number model fitted in the same run, and the counter's area and slack from its OpenROAD flow in the same run. Every phase-noise figure is an estimate (see below).
+Every figure below comes from the extracted leaf blocks (drawn in Magic, capacitance extracted, every MOS on the tank in the kit's RF mode) with the lumped inductor and the estimated wiring between blocks, in the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), unless a line names another run or says model, schematic or flow. The gate-side band units were enlarged after that run; the lines of the tune and zin benches at the five corners, of the phase noise at ff_hot_wcs, of `signoff/low_supply_hot.toml` and of `signoff/cold_bcs.toml` name their runs on commit 610647c, and every other figure was not rerun since. Model figures come from the real-number model fitted in the same run, and the counter's area and slack from its OpenROAD flow in the same run. Every phase-noise figure is an estimate (see below).
 
 ## Operating conditions
 
@@ -15,37 +15,39 @@ Every figure below comes from the extracted leaf blocks (drawn in Magic, capacit
 | Inductor | 5 nH, 7.2 ohm in series (Q 12 at 2.75 GHz), off core |
 | clk_out, div8 loads | 50 fF, 20 fF |
 
-The five corners are tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -20 C), ss_hot (ss, wcs, 1.08 V, 85 C), ss_hot_bcs (ss, bcs, 1.08 V, 85 C) and ff_hot_wcs (ff, wcs, 1.32 V, 85 C). The negative resistance is also judged in CI at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (`signoff/low_supply_hot.toml`). Five more crossings were run once outside CI (doc/crossings.md).
+The five corners are tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -20 C), ss_hot (ss, wcs, 1.08 V, 85 C), ss_hot_bcs (ss, bcs, 1.08 V, 85 C) and ff_hot_wcs (ff, wcs, 1.32 V, 85 C). The negative resistance is also judged in CI at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (`signoff/low_supply_hot.toml`), and the band cover with ss transistors and bcs passives at -20 C at 1.08 V and 1.32 V (`signoff/cold_bcs.toml`). Five more crossings were run once outside CI (doc/crossings.md).
 
 ## Tuning
 
-The tune bench runs every band code at both tuning ends from en, then the covering code at five vtune steps. The frequencies are settled transient values, 3.5 to 5 % below the AC values of the zin bench.
+The tune bench runs every band code at both tuning ends from en, then the covering code at five vtune steps. The frequencies are settled transient values, 3.5 to 5 % below the AC values of the zin bench. The five corners come from `signoff sim signoff/dubhe_tank.toml tune zin --samples 0` on commit 610647c, which integrates with gear at steps of at most 8 ps. Gear reads a little low: at ss transistors, bcs passives, -20 C and 1.32 V the bottom of code 3 read 2588.03 MHz with gear at 8 ps against 2589.46 MHz with the trapezoidal rule at 3 ps and 2589.67 MHz at 1.5 ps (one deck of the cold_bcs run, rerun by hand). The two cold_bcs rows, where slow cold transistors and fast passives put the band highest, come from `signoff run signoff/cold_bcs.toml` on the same commit, with the trapezoidal rule at 3 ps and codes 2 and 3 only; halving the step at the end that sets the margin, the bottom of code 3 at both, moved the margin by -0.224 MHz (1.08 V) and -0.204 MHz (1.32 V), under 2 % of it. The run ended in SIGNOFF PASS.
 
 | Corner | Covering code | Margin to 2.60 and 2.85 GHz | f at vtune 0.1 / 1.1 V, covering code |
 |---|---|---|---|
-| tt | 1 | 27.5 MHz | 2.894 / 2.572 GHz |
-| ss_cold | 0 | 41.0 MHz | 2.923 / 2.559 GHz |
-| ss_hot | 0 | 47.0 MHz | 2.906 / 2.553 GHz |
-| ss_hot_bcs | 3 | 10.1 MHz | 2.873 / 2.590 GHz |
-| ff_hot_wcs | 0 | 13.2 MHz | 2.863 / 2.534 GHz |
+| tt | 1 | 33.3 MHz | 2.889 / 2.567 GHz |
+| ss_cold | 0 | 42.9 MHz | 2.922 / 2.557 GHz |
+| ss_hot | 0 | 48.8 MHz | 2.904 / 2.551 GHz |
+| ss_hot_bcs | 3 | 12.2 MHz | 2.862 / 2.577 GHz |
+| ff_hot_wcs | 0 | 11.9 MHz | 2.862 / 2.532 GHz |
+| ss, bcs passives, -20 C, 1.08 V (cold_bcs) | 3 | 14.5 MHz | 2.875 / 2.586 GHz |
+| ss, bcs passives, -20 C, 1.32 V (cold_bcs) | 3 | 10.5 MHz | 2.880 / 2.589 GHz |
 
-With 3 mismatch samples at ff_hot_wcs, where the band sits lowest, the margin is 9.4 MHz. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -386 to -507 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
+With 3 mismatch samples at ff_hot_wcs, where the band sits lowest, the margin was 9.4 MHz in the CI run of commit 3d3c859, against 13.2 MHz without mismatch; that run was made before the gate-side units were enlarged, which took the nominal margin there to 11.9 MHz, and was not repeated. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -386 to -507 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
-| tt | -345 | -321 | -301 | -282 MHz/V |
-| ss_cold | -364 | -334 | -309 | -287 MHz/V |
-| ss_hot | -353 | -325 | -302 | -281 MHz/V |
-| ss_hot_bcs | -339 | -317 | -299 | -283 MHz/V |
-| ff_hot_wcs | -330 | -306 | -286 | -268 MHz/V |
+| tt | -345 | -322 | -303 | -285 MHz/V |
+| ss_cold | -365 | -335 | -311 | -289 MHz/V |
+| ss_hot | -353 | -326 | -304 | -283 MHz/V |
+| ss_hot_bcs | -340 | -319 | -302 | -285 MHz/V |
+| ff_hot_wcs | -330 | -307 | -289 | -270 MHz/V |
 
 ![Tuning curves at tt](tuning_tt.png)
 
 ![Covering code at each corner](tuning_corners.png)
 
-Both plots are drawn by `tools/plot_tuning.py` from the logs of the sign-off run.
+Both plots are drawn by `tools/plot_tuning.py` from the logs of the tune and zin run on commit 610647c.
 
-The model bench runs every code at all five tuning steps. Kvco between neighbouring steps, from those extracted transients, is given below. It is smallest at the bottom of the tuning range and largest between 0.6 and 0.85 V, where the varactor's capacitance rises fastest, so a loop designed for the steepest Kvco sees three to four times less loop gain near vtune 0.1 V.
+The model bench runs every code at all five tuning steps. Kvco between neighbouring steps, from those extracted transients in the CI run of commit 3d3c859 (before the gate-side units were enlarged; the model bench was not rerun since, and the mean Kvco of each code above moved by at most 3 MHz/V), is given below. It is smallest at the bottom of the tuning range and largest between 0.6 and 0.85 V, where the varactor's capacitance rises fastest, so a loop designed for the steepest Kvco sees three to four times less loop gain near vtune 0.1 V.
 
 | Corner | Code | Kvco at vtune 0.225, 0.475, 0.725, 0.975 V (MHz/V) |
 |---|---|---|
@@ -80,28 +82,30 @@ A vtune ramp from 0.1 to 1.1 V and back at 2 V/us keeps at least 0.926 (ss_hot) 
 
 ## Negative resistance and the tank ports
 
-The zin bench finds where the imaginary parts of the active and tank impedances cancel, for every code at five vtune steps. The worst ratio of |Re Za| to the tank loss is 2.430 at ss_hot (code 3, vtune 0.1 V), 2.55 to 2.68 at the other corners, and 2.642 to 2.704 over 8 mismatch samples at tt. At 1.08 V and 85 C, where `signoff/low_supply_hot.toml` pairs tt, ss and ff transistors with typical, wcs and bcs passives, it is 2.395 or more, lowest with tt transistors and wcs passives. The tank reactance slope is 39.5 ohm/GHz or more. M1's body sits on its source in an isolated p-well, and the ratio rests on that (doc/notes/oscillator.md).
+The zin bench finds where the imaginary parts of the active and tank impedances cancel, for every code at five vtune steps. The worst ratio of |Re Za| to the tank loss is 2.357 at ss_hot (code 3, vtune 0.1 V), 2.48 to 2.61 at the other corners, and 2.566 to 2.625 over 8 mismatch samples at tt. At 1.08 V and 85 C, where `signoff/low_supply_hot.toml` pairs tt, ss and ff transistors with typical, wcs and bcs passives, it is 2.324 or more, lowest with tt transistors and wcs passives. The tank reactance slope is 39.6 ohm/GHz or more. These figures and the table below are from the zin runs on commit 610647c (`signoff sim signoff/dubhe_tank.toml tune zin --samples 0`, `... zin --corner tt --samples 8`, `signoff run signoff/low_supply_hot.toml`). M1's body sits on its source in an isolated p-well, and the ratio rests on that (doc/notes/oscillator.md).
 
 From the same stored AC data, the zin bench computes how much capacitance each tank port tolerates beyond the macro's own (the drawn blocks and a 15 fF estimate of the wiring between them) before the worst ratio reaches 2.
 
 | Corner | Extra at ind_gate | Extra at ind_tune |
 |---|---|---|
-| tt | 192.0 fF | more than 1 pF |
-| ss_cold | 201.9 fF | more than 1 pF |
-| ss_hot | 136.9 fF | more than 1 pF |
-| ss_hot_bcs | 166.1 fF | more than 1 pF |
-| ff_hot_wcs | 168.9 fF | more than 1 pF |
-| tt transistors, wcs passives, 1.08 V, 85 C (`signoff/low_supply_hot.toml`) | 127.3 fF | more than 1 pF |
+| tt | 176.1 fF | more than 1 pF |
+| ss_cold | 182.0 fF | more than 1 pF |
+| ss_hot | 116.2 fF | more than 1 pF |
+| ss_hot_bcs | 149.2 fF | more than 1 pF |
+| ff_hot_wcs | 151.5 fF | more than 1 pF |
+| tt transistors, wcs passives, 1.08 V, 85 C (`signoff/low_supply_hot.toml`) | 106.6 fF | more than 1 pF |
 
 ![Active and tank impedance at tt](impedance_tt.png)
 
-The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.78 times the tank loss.
+The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep of the CI run of commit 3d3c859, before the gate-side units were enlarged. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.78 times the tank loss.
 
-Capacitance at either port also lowers the band, and the band cover sets the tighter budget. At ff_hot_wcs, where the band sits lowest, 10 fF at ind_gate moves the top of code 0 down by 0.20 % and 10 fF at ind_tune by 0.16 % (the stored zin sweeps, AC). Against the 9.4 MHz cover margin of the mismatch samples, the inductor's pad and routing may therefore add about 16 fF at ind_gate or 20 fF at ind_tune, an estimate that applies the AC shift to the transient frequency. At ss_hot_bcs the same capacitance lowers code 3, whose top keeps 23 MHz of margin.
+Capacitance at either port also lowers the band, and the band cover sets the tighter budget. At ff_hot_wcs, where the band sits lowest, 10 fF at ind_gate moves the top of code 0 down by 0.20 % and 10 fF at ind_tune by 0.16 % (the stored zin sweeps, AC). Against the 9.4 MHz cover margin of the mismatch samples (CI run of commit 3d3c859), the inductor's pad and routing may therefore add about 16 fF at ind_gate or 20 fF at ind_tune, an estimate that applies the AC shift to the transient frequency. At ss_hot_bcs the same capacitance lowers code 3, whose top keeps 23 MHz of margin.
 
 ## Phase noise
 
 The pnoise bench finds the code and vtune where the transient runs at 2.75 GHz. It takes the noise factor from `.noise` densities of the active and tank sides at the AC oscillation frequency, the loaded Q from the slope of the loop reactance, the tank power from the inductor current of a transient, and the Kvco from two transients 50 mV apart. The Leeson term and the FM term (every baseband noise source across the varactors, through Kvco) are summed in power. ngspice has no periodic noise analysis, so the figures are estimates, and flicker upconversion in M1 and the tail is not counted.
+
+The ff_hot_wcs row is from `signoff sim signoff/dubhe_tank.toml pnoise --corner ff_hot_wcs --samples 0` on commit 610647c (-108.88 dBc/Hz), the other four from the CI run of commit 3d3c859, before the gate-side band units were enlarged; they were not rerun.
 
 | Corner | Code, vtune | Leeson | FM | Total at 1 MHz | Q | F | Ps |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +113,7 @@ The pnoise bench finds the code and vtune where the transient runs at 2.75 GHz. 
 | ss_cold | 0, 0.694 V | -122.6 | -112.5 | -112.1 dBc/Hz | 10.6 | 4.5 dB | 608 uW |
 | ss_hot | 0, 0.613 V | -121.1 | -111.2 | -110.8 dBc/Hz | 10.4 | 4.0 dB | 564 uW |
 | ss_hot_bcs | 3, 0.628 V | -121.9 | -113.1 | -112.6 dBc/Hz | 10.9 | 4.2 dB | 636 uW |
-| ff_hot_wcs | 0, 0.571 V | -121.9 | -109.1 | -108.9 dBc/Hz | 10.6 | 4.2 dB | 675 uW |
+| ff_hot_wcs | 0, 0.568 V | -121.8 | -109.1 | -108.9 dBc/Hz | 10.6 | 4.2 dB | 671 uW |
 
 The FM term sets the total. The 3 kOhm varactor feed resistor is its largest single source (39 to 76 %), and at tt and ff_hot_wcs a third or more comes from the bias block's noise on vgate, which reaches the varactor gates through the hold resistor. A loop filter with a high source impedance at 1 MHz adds to it. The stretch goal of -112 dBc/Hz is met at ss_cold and ss_hot_bcs only.
 
@@ -121,9 +125,9 @@ The FM term sets the total. The 3 kOhm varactor feed resistor is its largest sin
 | Supply current of core, bias and buffer, tt, 8 mismatch samples | 5.329 mA | current |
 | Same, 30 mismatch samples at tt | mean 5.234 mA, sigma 0.057 mA, mean plus three sigma 5.405 mA | current |
 | Pushing at band code 1 and vtune 0.6 V, vdd moved 50 mV inside 1.08 to 1.32 V with vddd held | 0.2 to 15.3 MHz/V (ff_hot_wcs worst) | push. Other codes, the covering code at ff_hot_wcs among them, were not measured. |
-| Start-up from en to 90 % of the settled swing, en raised after vdd and the bias have settled | 35.6 to 42.7 ns (ss_hot worst) | tune. Raise en after vdd and the bias have settled. vgate charges the 15 pF DC block through the 5 kOhm hold resistor, a 75 ns time constant, so allow several of them after vdd enters its range. The start-up time is counted from that en edge. With en already high while vdd ramps, start-up from the ramp does not meet the 100 ns start-up row. |
-| Buffer swing into the divider | 689 to 875 mV peak to peak (covering code, five tuning steps, every corner) | tune |
-| Divide ratio | 7.9999 to 8.0002 | tune |
+| Start-up from en to 90 % of the settled swing, en raised after vdd and the bias have settled | 35.7 to 42.7 ns (ss_hot worst) | tune, commit 610647c. Raise en after vdd and the bias have settled. vgate charges the 15 pF DC block through the 5 kOhm hold resistor, a 75 ns time constant, so allow several of them after vdd enters its range. The start-up time is counted from that en edge. With en already high while vdd ramps, start-up from the ramp does not meet the 100 ns start-up row. |
+| Buffer swing into the divider | 688 to 874 mV peak to peak (covering code, five tuning steps, every corner) | tune, commit 610647c |
+| Divide ratio | 7.9998 to 8.0002 | tune, commit 610647c |
 | Divider from 300 mV at 3.3 GHz | 7.9990 to 8.0013 at tt, ss_hot, ss_hot_bcs and ff_hot_wcs; no division at ss_cold | divider_speed |
 | div8 edges with a dead tank, en low and en high, and over 8 samples at every corner | 0 | deadtank |
 | Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, the drawn divider) | selfbias |

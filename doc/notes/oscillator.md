@@ -30,7 +30,7 @@ With M1's body on vss, the body effect (gmb about 5 mS beside gm of 60 mS, DC at
 
 The well adds two junctions that Magic does not extract: the isolated p-well to the nBuLay, which hangs about 0.44 pF from the source node to vdd, and the nBuLay to the substrate. The macro netlist models both with the kit's isolbox model on the core's port `source`, sized by the drawn nBuLay (51.36 um by 12.86 um, with the 1.05 um ring that the model assumes), and the core_za bench carries the same instance. `tools/well_box.py`, run by `make test`, compares both instances with the nBuLay and ring of the drawn core. The well's own resistance in series with that junction is in no model, so the junction is simulated as lossless.
 
-The junction is part of C2, so C2 shrank from four units of 18.5 um to four of 16 um and the source still sees about 2 pF. The core tail went from 48 to 42 fingers (4.8 mA to 4.2 mA). With the body on its source the gate swings about 12 % further at the same current, the varactor averages a larger swing, and each code narrows in the transients. At 46 fingers the transient cover margins fell to 3.8 MHz at ff_hot_wcs and 5.8 MHz at ss_hot_bcs (from 6.8 and 13.9), and at 42 fingers they are 13.2 and 10.1 MHz, with about 0.5 mA less supply current.
+The junction is part of C2, so C2 shrank from four units of 18.5 um to four of 16 um and the source still sees about 2 pF. The core tail went from 48 to 42 fingers (4.8 mA to 4.2 mA). With the body on its source the gate swings about 12 % further at the same current, the varactor averages a larger swing, and each code narrows in the transients. At 46 fingers the transient cover margins fell to 3.8 MHz at ff_hot_wcs and 5.8 MHz at ss_hot_bcs (from 6.8 and 13.9), and at 42 fingers they were 13.2 and 10.1 MHz (CI run of commit 3d3c859), with about 0.5 mA less supply current; the enlarged gate-side units below moved them to 11.9 and 12.2 MHz.
 
 ## Gate-side band units
 
@@ -77,7 +77,7 @@ The listed misses moved as follows between the CI run of commit 394933b (body on
 
 ### Band too high with slow transistors and bcs passives, cold
 
-Slow cold transistors with bcs passives put the band highest, and there the bottom of code 3, the lowest band, sets the cover. Before the gate-side units were enlarged, the tune bench at ss transistors, bcs passives, -20 C and 1.32 V (vddd following vdd) settled code 3 at 2601.5 MHz at vtune 1.1 V, 1.53 MHz above 2.60 GHz, so no code covered; codes 0, 1 and 2 bottomed out at 2677, 2651 and 2624 MHz. The same corner at 1.08 V had kept 2.5 MHz, and before the isolated well 11.1 MHz. The isolated well (M1's body on its source, the smaller C2 beside the well's junction, 42 tail fingers) had moved every band up, and a higher supply lifts the bottom of code 3 by a few MHz more. No configuration ran tune at that pairing, and the tune bench's gear integration at 8 ps reads the bottom of the band about 2 to 3 MHz low there, as large as the margin.
+Slow cold transistors with bcs passives put the band highest, and there the bottom of code 3, the lowest band, sets the cover. Before the gate-side units were enlarged, the tune bench at ss transistors, bcs passives, -20 C and 1.32 V (vddd following vdd) settled code 3 at 2601.5 MHz at vtune 1.1 V, 1.53 MHz above 2.60 GHz, so no code covered; codes 0, 1 and 2 bottomed out at 2677, 2651 and 2624 MHz. The same corner at 1.08 V had kept 2.5 MHz, and before the isolated well 11.1 MHz. The isolated well (M1's body on its source, the smaller C2 beside the well's junction, 42 tail fingers) had moved every band up, and a higher supply lifts the bottom of code 3 by a few MHz more. No configuration ran tune at that pairing, and the tune bench's gear integration at 8 ps reads the bottom of the band low there, by about the margin itself: on the mended design the bottom of code 3 at 1.32 V read 2588.03 MHz with gear at 8 ps against 2589.46 MHz with the trapezoidal rule at 3 ps and 2589.67 MHz at 1.5 ps (one deck of the cold_bcs run, rerun by hand with gear).
 
 The configuration `signoff/cold_bcs.toml` runs tune at that pairing at 1.08 V and 1.32 V with the trapezoidal rule at steps of at most 3 ps, and reruns the end that sets the margin at 1.5 ps. Its first run, on the design before the mend (`signoff sim signoff/cold_bcs.toml tune --corner ss_cold_bcs_high --samples 0`), gave a cover margin of -1.53 MHz and a shift of -0.208 MHz at half the step (0.136 of the margin), so both of its rows missed.
 
