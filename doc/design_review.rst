@@ -144,7 +144,7 @@ Findings of the first cut's own work
      - The gate swings from about 0 V to 1.85 V, above the supply.
      - minor
      - The swing stays. The stress bench compares every terminal pair of the tank and buffer devices with the kit's 1.65 V (finding D).
-     - stress at every corner, codes 0 and 3 at both tuning ends (1.349 V worst, ff_hot_wcs).
+     - stress at every corner, codes 0 and 3 at both tuning ends (1.348 V worst, ff_hot_wcs).
      - checked
    * - W3
      - The operating point of the macro does not converge with the divider powered, because TSPC and self-biased nodes have no firm DC solution.
@@ -200,13 +200,13 @@ Review of the first cut
      - The drawn core and the inductor's ports add capacitance at ind_gate and ind_tune that 40 fF estimates did not cover.
      - major
      - Each block's wiring on the tank nodes was budgeted and drawn to it (ind_gate: 16 fF of wiring in the core, 2 fF in the buffer, under 1 fF in the bank). The zin bench computes from its stored sweeps the extra capacitance each port tolerates.
-     - zin at every corner on the extracted blocks: negres allows 127 fF at ind_gate (tt transistors, wcs passives, 1.08 V, 85 C) and over 1 pF at ind_tune; the band cover at ff_hot_wcs allows about 16 fF at ind_gate and 20 fF at ind_tune (datasheet).
+     - zin at every corner on the extracted blocks: negres allows 107 fF at ind_gate (tt transistors, wcs passives, 1.08 V, 85 C) and over 1 pF at ind_tune; the band cover at ff_hot_wcs allows about 14 fF at ind_gate and 17 fF at ind_tune (datasheet).
      - fixed
    * - D
      - Off band switches saw 1.74 V with their drains held at vdd.
      - major
      - Off drains sit at 0.45 vdd.
-     - stress at every corner against the kit's 1.65 V: 1.349 V worst (ff_hot_wcs), the on switches' gate at the supply.
+     - stress at every corner against the kit's 1.65 V: 1.348 V worst (ff_hot_wcs), the on switches' gate at the supply.
      - fixed
    * - E
      - The 6 mA supply row had no statistical margin.

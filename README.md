@@ -25,13 +25,13 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-The figures of the tune and zin benches at the five corners, of the phase noise at ff_hot_wcs, of the 8 zin mismatch samples and of the two project configurations `signoff/low_supply_hot.toml` and `signoff/cold_bcs.toml` are from runs on commit 610647c on 2026-12-27: `signoff sim signoff/dubhe_tank.toml tune zin --samples 0`, `... pnoise --corner ff_hot_wcs --samples 0`, `... zin --corner tt --samples 8`, `signoff run signoff/low_supply_hot.toml` and `signoff run signoff/cold_bcs.toml`. Every other figure is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone of commit 3d3c859 on 2026-12-26 (its check lines are copied in doc/ci_run.md), before the gate-side band units were enlarged, and was not rerun; no whole CI run of the later commits was made (Run time below). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+The figures of the tune and zin benches at the five corners, of the phase noise at ff_hot_wcs, of the 8 zin mismatch samples and of the two project configurations `signoff/low_supply_hot.toml` and `signoff/cold_bcs.toml` are from runs on commit 610647c on 2026-12-27: `signoff sim signoff/dubhe_tank.toml tune zin --samples 0`, `... pnoise --corner ff_hot_wcs --samples 0`, `... zin --corner tt --samples 8`, `signoff run signoff/low_supply_hot.toml` and `signoff run signoff/cold_bcs.toml`. Every other figure, unless its row names its run, is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone of commit 3d3c859 on 2026-12-26 (its check lines are copied in doc/ci_run.md), before the gate-side band units were enlarged, and was not rerun; no whole CI run of the later commits was made (Run time below). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
 | Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 11.9 MHz | ff_hot_wcs | tune | extracted |
 | Same, typical corner | at least 0 MHz | 33.3 MHz | tt | tune | extracted |
-| Same, 3 mismatch samples (before the gate-side units were enlarged, not rerun) | at least 0 MHz | 9.4 MHz | ff_hot_wcs | tune | extracted |
+| Same, 3 mismatch samples (`signoff sim signoff/dubhe_tank.toml tune --corner ff_hot_wcs --samples 3` on commit 06dedd3) | at least 0 MHz | 8.1 MHz | ff_hot_wcs | tune | extracted |
 | Same, ss transistors with bcs passives at -20 C, 1.08 V and 1.32 V, trapezoidal rule at 3 ps, codes 2 and 3 (project, `signoff/cold_bcs.toml`) | at least 0 MHz | 10.5 MHz (14.5 MHz at 1.08 V) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Shift of that margin when its end is rerun at 1.5 ps, over the margin (project) | at most 0.1 | 0.019 (-0.204 MHz) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ss_hot | tune | extracted |
@@ -66,9 +66,9 @@ The figures of the tune and zin benches at the five corners, of the phase noise 
 | Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp | extracted |
 | Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.975 | ss_cold | vtune_step | extracted |
 | Recovery to 1 % after the steps (project) | at most 100 ns | 8.3 ns | ss_cold | vtune_step | extracted |
-| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.349 V | ff_hot_wcs | stress | extracted |
+| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project; ff_hot_wcs, the worst corner of commit 3d3c859, alone rerun, on commit 06dedd3) | at most 1.65 V | 1.348 V | ff_hot_wcs | stress | extracted |
 | Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.405 mA | tt | current | extracted |
-| Start-up, 3 mismatch samples (project; before the gate-side units were enlarged, not rerun) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
+| Start-up, 3 mismatch samples (project; the same run) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
 | Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).

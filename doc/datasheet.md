@@ -31,7 +31,7 @@ The tune bench runs every band code at both tuning ends from en, then the coveri
 | ss, bcs passives, -20 C, 1.08 V (cold_bcs) | 3 | 14.5 MHz | 2.875 / 2.586 GHz |
 | ss, bcs passives, -20 C, 1.32 V (cold_bcs) | 3 | 10.5 MHz | 2.880 / 2.589 GHz |
 
-With 3 mismatch samples at ff_hot_wcs, where the band sits lowest, the margin was 9.4 MHz in the CI run of commit 3d3c859, against 13.2 MHz without mismatch; that run was made before the gate-side units were enlarged, which took the nominal margin there to 11.9 MHz, and was not repeated. Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -386 to -507 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
+With 3 mismatch samples at ff_hot_wcs, where the band sits lowest, the margin is 8.1 MHz (8.098 to 10.269 MHz, `signoff sim signoff/dubhe_tank.toml tune --corner ff_hot_wcs --samples 3` on commit 06dedd3). Kvco is negative, and the frequency falls at every vtune step. The table gives the mean Kvco of each code from its two tuning ends (frequency at 1.1 V less that at 0.1 V, over 1 V). The local Kvco near 2.75 GHz is steeper, -386 to -507 MHz/V (pnoise bench), because most of the tuning happens between 0.6 and 1.1 V.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ From the same stored AC data, the zin bench computes how much capacitance each t
 
 The plot gives the active impedance Za at the gate and the tank impedance Zt of the covering code at tt and vtune 0.6 V from the zin bench's stored sweep of the CI run of commit 3d3c859, before the gate-side units were enlarged. The oscillation sits where the reactances cancel, and there the core's negative resistance is 2.78 times the tank loss.
 
-Capacitance at either port also lowers the band, and the band cover sets the tighter budget. At ff_hot_wcs, where the band sits lowest, 10 fF at ind_gate moves the top of code 0 down by 0.20 % and 10 fF at ind_tune by 0.16 % (the stored zin sweeps, AC). Against the 9.4 MHz cover margin of the mismatch samples (CI run of commit 3d3c859), the inductor's pad and routing may therefore add about 16 fF at ind_gate or 20 fF at ind_tune, an estimate that applies the AC shift to the transient frequency. At ss_hot_bcs the same capacitance lowers code 3, whose top keeps 23 MHz of margin.
+Capacitance at either port also lowers the band, and the band cover sets the tighter budget. At ff_hot_wcs, where the band sits lowest, 10 fF at ind_gate moves the top of code 0 down by 0.20 % and 10 fF at ind_tune by 0.16 % (the stored zin sweeps, AC). Against the 8.1 MHz cover margin of the mismatch samples, the inductor's pad and routing may therefore add about 14 fF at ind_gate or 17 fF at ind_tune (the sensitivities are from the stored zin sweeps of the CI run of commit 3d3c859), an estimate that applies the AC shift to the transient frequency. At ss_hot_bcs the same capacitance lowers code 3, whose top keeps 23 MHz of margin.
 
 ## Phase noise
 
@@ -132,7 +132,7 @@ The FM term sets the total. The 3 kOhm varactor feed resistor is its largest sin
 | div8 edges with a dead tank, en low and en high, and over 8 samples at every corner | 0 | deadtank |
 | Self-biased front end settling from power-up | 17.0 ns at most (ss_cold, the drawn divider) | selfbias |
 | Self-biased loop phase margin | 66.0 deg at least (ss_cold, stages from the schematic) | selfbias |
-| Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.349 V at most (ff_hot_wcs), against 1.65 V | stress |
+| Peak V_GS, V_GD or V_DS of the tank and buffer devices | 1.348 V at most (ff_hot_wcs), against 1.65 V | stress (ff_hot_wcs on commit 06dedd3; the other corners from the CI run of commit 3d3c859) |
 
 ![Start-up at tt](startup_tt.png)
 
