@@ -17,8 +17,9 @@ WORKERS = 4
 
 # The deck integrates with gear and steps of at most 8 ps. A corner that sets the parameter
 # trap_step_ps runs the trapezoidal rule with steps of at most that many ps instead, whose
-# frequency error, about -(w h)^2 / 12, halves the error of gear at 8 ps near 2.6 GHz at 4 ps and
-# falls to 0.5 MHz at 3 ps (doc/notes/oscillator.md). Such a corner also reruns the end that sets
+# frequency error falls as the square of the step: at the bottom of code 3 near 2.59 GHz, gear at
+# 8 ps read 1.4 MHz below trap at 3 ps and trap at 3 ps 0.2 MHz below 1.5 ps
+# (doc/notes/oscillator.md). Such a corner also reruns the end that sets
 # the cover margin at half the step, beside the middle steps, to show that the margin is converged.
 # A corner may set first_code, and then only the codes from it to 3 are run: where the band sits
 # highest, the codes below cannot reach 2.60 GHz, and a code that covers shows the row met.
@@ -160,6 +161,7 @@ def main():
     points = [(code, volts) for volts in tank.VTUNE_STEPS[1:-1]]
     check = None
     if step_ps is not None:
+        # The ends are the first and last tuning steps, so this is also the end of the margin below
         end = binding_end(ends[code])
         check = (code, tank.VTUNE_STEPS[end], step_ps / 2)
         points.append(check)
@@ -182,7 +184,7 @@ def main():
         if halved is None:
             progress(f"no step shift: the run at {check[2]:g} ps did not settle")
             return
-        shift, ratio = step_shift(frequencies, binding_end(frequencies), halved * 1e6)
+        shift, ratio = step_shift(frequencies, end, halved * 1e6)
         progress(f"vtune {check[1]} V at {check[2]:g} ps moves the margin by {shift:.3f} MHz")
         print(f"step_shift_mhz = {shift:.3f}")
         print(f"step_shift_ratio = {ratio:.4f}")
