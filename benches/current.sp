@@ -21,8 +21,10 @@ Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f
 
-* KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
-.option method=gear reltol=1e-4 klu
+* KLU solves the same matrices as the default sparse solver, about 14 % faster. reltol 1e-3 reads the
+* mean current of tt sample 1 at 5.1518 mA against 5.1540 mA at 1e-4, in 108 CPU-s against 246
+* (doc/notes/run_time.md).
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -137,7 +137,7 @@ Findings of the first cut's own work
    * - W1
      - The transient runs 3 to 5 % below the AC oscillation frequency, so a code chosen from AC missed the band at tt by 80.7 MHz.
      - major
-     - tune runs every code at both tuning ends and takes the code with the largest transient margin.
+     - tune predicts each code's margin from AC with the large-signal shift measured at the best code's ends, runs every code that comes within 10 MHz in transient, and takes the largest transient margin.
      - tune at every corner (doc/notes/oscillator.md).
      - fixed
    * - W2

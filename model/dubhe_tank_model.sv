@@ -6,25 +6,25 @@
 module dubhe_tank_model #(
     // series tank
     parameter real L_H            = 5.0e-9,
-    parameter real C_GATE_F       = 1.2341e-12,
-    parameter real C_GATE_UNIT_F  = 25.03e-15,
-    parameter real C_TUNE_UNIT_F  = 59.85e-15,
+    parameter real C_GATE_F       = 1.7699e-12,
+    parameter real C_GATE_UNIT_F  = 1.984e-15,
+    parameter real C_TUNE_UNIT_F  = 4.808e-14,
     parameter real C_BLOCK_F      = 15.0e-12,
 
     // varactor array over the swing
-    parameter real C_VAR_LOW_F    = 1.1618e-12,
-    parameter real C_VAR_HIGH_F   = 2.6152e-12,
-    parameter real V_VAR_MID_V    = 0.9037,
-    parameter real V_VAR_WIDTH_V  = 0.4399,
+    parameter real C_VAR_LOW_F    = 9.0135e-13,
+    parameter real C_VAR_HIGH_F   = 1.6131e-12,
+    parameter real V_VAR_MID_V    = 0.8634,
+    parameter real V_VAR_WIDTH_V  = 0.4576,
 
     // vtune feed pole at both tuning ends
     parameter real POLE_LOW_HZ    = 5.723e6,
     parameter real POLE_HIGH_HZ   = 4.008e6,
 
     // settled gate swing
-    parameter real AMP_VPP_V      = 1.3767,
-    parameter real AMP_SLOPE_V_PER_V = 0.1884,
-    parameter real AMP_CODE_V     = -0.0056,
+    parameter real AMP_VPP_V      = 1.3765,
+    parameter real AMP_SLOPE_V_PER_V = 0.2215,
+    parameter real AMP_CODE_V     = 0.0000,
 
     // start-up from en to 90 % of the swing, growth and final approach
     parameter real STARTUP_NS     = 36.63,

@@ -95,6 +95,38 @@ class TankFitTests(unittest.TestCase):
         self.assertAlmostEqual(level, 40.0)
         self.assertAlmostEqual(slope, -2.0)
 
+    def test_large_signal_points_scale_every_code(self):
+        # AC 3000 MHz everywhere; the training code runs 2 % low at 0.1 V and 4 % low elsewhere
+        ac = [{"code": code, "vtune": volts, "f_hz": 3e9} for code in range(4) for volts in STEPS]
+        training = [{"code": 2, "vtune": volts, "f_hz": 3e9 * (0.98 if volts == 0.1 else 0.96)}
+                    for volts in STEPS]
+        points = model.large_signal_points(ac, training)
+        self.assertEqual(len(points), 20)
+        for point in points:
+            expected = 2.94e9 if point["vtune"] == 0.1 else 2.88e9
+            self.assertAlmostEqual(point["f_hz"] / expected, 1.0, places=9)
+
+    def test_fit_on_shifted_ac_predicts_a_held_out_code(self):
+        # The true tank 3.5 % below an AC tank 3.5 % above it, with the shift read from code 0
+        ac = [dict(point, f_hz=point["f_hz"] / 0.965) for point in synthetic_points(TRUE_TANK, range(4))]
+        training = [point for point in synthetic_points(TRUE_TANK, (0,))]
+        params, _ = model.fit_tank(model.large_signal_points(ac, training))
+        for volts in STEPS:
+            predicted = model.tank_freq_hz(params, 2, volts)
+            self.assertAlmostEqual(predicted / model.tank_freq_hz(TRUE_TANK, 2, volts), 1.0, delta=2e-4)
+
+    def test_amplitude_of_one_code_has_no_code_term(self):
+        points = [{"code": 1, "vtune": volts, "gate_vpp_mv": 1300 + 200 * (volts - 0.6)} for volts in STEPS]
+        amplitude = model.fit_amplitude(points)
+        self.assertAlmostEqual(amplitude["AMP_VPP_V"], 1.3)
+        self.assertAlmostEqual(amplitude["AMP_SLOPE_V_PER_V"], 0.2)
+        self.assertEqual(amplitude["AMP_CODE_V"], 0.0)
+
+    def test_amplitude_code_term_and_its_sign(self):
+        points = [{"code": code, "vtune": volts, "gate_vpp_mv": 1300 - 10 * code}
+                  for code in (0, 2) for volts in STEPS]
+        self.assertAlmostEqual(model.fit_amplitude(points)["AMP_CODE_V"], -0.010)
+
     def test_poles_by_tuning_end(self):
         poles = model.fit_poles([6e6, 4e6, 5e6, 3e6])
         self.assertAlmostEqual(poles["POLE_LOW_HZ"], 5.5e6)
@@ -136,12 +168,19 @@ class SystemVerilogTests(unittest.TestCase):
             model.judge(record, Path(folder))
         figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
         self.assertEqual(figures["cover_code"], "1")
-        self.assertLess(float(figures["freq_error_pct"]), 0.1)
-        self.assertAlmostEqual(float(figures["startup_ns"]), 41.7, delta=1.0)
+        self.assertLess(float(figures["freq_error_pct"]), 0.3)
+        self.assertAlmostEqual(float(figures["startup_ns"]), 36.8, delta=1.0)
 
-    def test_record_without_a_code_fails(self):
+    def test_record_without_a_training_code_fails(self):
         record = json.loads((CASES / "model_runs_tt.json").read_text())
-        record["points"] = [point for point in record["points"] if point["code"] != 2]
+        record["points"] = [point for point in record["points"] if point["code"] != 0]
+        with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
+            with self.assertRaises(model.ModelError):
+                model.judge(record, Path(folder))
+
+    def test_record_without_the_ac_fails(self):
+        record = json.loads((CASES / "model_runs_tt.json").read_text())
+        del record["ac_points"]
         with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
             with self.assertRaises(KeyError):
                 model.judge(record, Path(folder))

@@ -3,6 +3,7 @@ finished run is taken."""
 import os
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -103,6 +104,11 @@ class SharedRunTests(unittest.TestCase):
             return spice_run.run(str(template or self.template), {"vt": volts},
                                  f"tran_v{volts}", shared=shared)
 
+    def published(self):
+        """Finished runs offered to other benches; the lock files start with a dot."""
+        return [entry for entry in (self.spec / spice_run.SHARED_FOLDER).iterdir()
+                if not entry.name.startswith(".")]
+
     def runs(self):
         return len(self.calls.read_text().splitlines()) if self.calls.exists() else 0
 
@@ -128,7 +134,7 @@ class SharedRunTests(unittest.TestCase):
 
     def test_an_unfinished_entry_is_not_taken(self):
         self.run_in("tune", 0.6)
-        entries = list((self.spec / spice_run.SHARED_FOLDER).iterdir())
+        entries = self.published()
         self.assertEqual(len(entries), 1)
         (entries[0] / spice_run.DONE_MARK).unlink()
         self.run_in("model", 0.6)
@@ -140,9 +146,39 @@ class SharedRunTests(unittest.TestCase):
         with mock.patch.object(spice_run, "ERROR_MARKS", ("fake ngspice done",)):
             with self.assertRaises(spice_run.SimulationError):
                 self.run_in("tune", 0.6, template=failing)
-        self.assertFalse((self.spec / spice_run.SHARED_FOLDER).exists())
+        self.assertEqual(self.published(), [])
         self.run_in("model", 0.6, template=failing)
         self.assertEqual(self.runs(), 2)
+
+    def test_a_bench_waits_for_a_run_in_progress(self):
+        fake = Path(self.scratch.name) / "bin" / "ngspice"
+        fake.write_text(fake.read_text().replace("echo run", "sleep 1\necho run"))
+        results = {}
+        threads = [threading.Thread(target=lambda bench: results.update({bench: self.run_in(bench, 0.6)}),
+                                    args=(bench,)) for bench in ("tune", "model")]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        self.assertEqual(self.runs(), 1)
+        self.assertEqual(results["tune"][1], results["model"][1])
+
+    def test_cpu_time_stays_with_the_run_that_simulated(self):
+        first, _ = self.run_in("tune", 0.6)
+        second, _ = self.run_in("model", 0.6)
+        self.assertGreaterEqual(float((first / spice_run.CPU_FILE).read_text()), 0.0)
+        self.assertFalse((second / spice_run.CPU_FILE).exists())
+
+    def test_a_hanging_run_times_out(self):
+        fake = Path(self.scratch.name) / "bin" / "ngspice"
+        fake.write_text("#!/bin/sh\nsleep 5\n")
+        env = dict(self.env, SIGNOFF_DIR=str(self.spec / "tune" / "tt"),
+                   SIGNOFF_NETLIST=str(self.cells["tune"]))
+        with mock.patch.dict(os.environ, env), \
+                mock.patch.object(spice_run, "ROOT", Path("/")), \
+                mock.patch.object(spice_run, "TOP_NETLIST", self.top):
+            with self.assertRaises(spice_run.SimulationError):
+                spice_run.run(str(self.template), {"vt": 0.6}, "tran_v0.6", timeout_s=1)
 
 
 if __name__ == "__main__":

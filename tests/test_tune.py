@@ -95,5 +95,105 @@ class StepCheckTests(unittest.TestCase):
             tune.step_shift(frequencies, 0, 2851 * MHZ)
 
 
+def steps(top_mhz, bottom_mhz):
+    """Frequencies in Hz at the five tuning steps, falling linearly from top to bottom."""
+    return [(top_mhz + (bottom_mhz - top_mhz) * index / 4) * MHZ for index in range(5)]
+
+
+# AC resonances: code 1 keeps 11.5 MHz at its top with the default shift, code 0 misses its
+# bottom by 0.1 MHz, codes 2 and 3 miss their tops by 37 and 85.5 MHz
+AC_RANGES = {code: steps(3000 - 50 * code, 2700 - 50 * code) for code in range(4)}
+
+
+class FakeTransients:
+    """Transient frequencies by point; a point missing from the table does not settle."""
+
+    def __init__(self, table):
+        self.table = table
+        self.asked = []
+
+    def __call__(self, points):
+        self.asked.extend(points)
+        return {point: ({"f_mhz": self.table[point[:2]] / MHZ} if point[:2] in self.table else {})
+                for point in points}
+
+
+def table_of(code, top_mhz, bottom_mhz):
+    return {(code, volts): value for volts, value in zip(tank.VTUNE_STEPS, steps(top_mhz, bottom_mhz))}
+
+
+class PredictionTests(unittest.TestCase):
+
+    def test_shift_runs_linearly_between_the_ends(self):
+        values = tune.shifted([1000.0] * 5, 0.97, 0.95)
+        self.assertAlmostEqual(values[0], 970.0)
+        self.assertAlmostEqual(values[2], 960.0)
+        self.assertAlmostEqual(values[4], 950.0)
+
+    def test_predicted_margins_by_hand(self):
+        margins = tune.predicted_margins(AC_RANGES)
+        self.assertAlmostEqual(margins[0], -0.1, places=6)
+        self.assertAlmostEqual(margins[1], 11.5, places=6)
+        self.assertAlmostEqual(margins[2], -37.0, places=6)
+
+    def test_ranking_in_both_orders(self):
+        self.assertEqual(tune.ranked({0: 1.0, 1: 5.0, 2: -3.0}), [1, 0, 2])
+        self.assertEqual(tune.ranked({0: 5.0, 1: 1.0, 2: -3.0}), [0, 1, 2])
+        self.assertEqual(tune.ranked({2: 4.0, 1: 4.0}), [1, 2])
+
+    def test_measured_shift_of_each_end(self):
+        top, bottom = tune.measured_shifts(AC_RANGES, 1, (2891.0 * MHZ, 2557.25 * MHZ))
+        self.assertAlmostEqual(top, 0.98)
+        self.assertAlmostEqual(bottom, 0.965)
+
+
+class CoverRunTests(unittest.TestCase):
+
+    def test_a_clear_first_code_runs_alone(self):
+        runs = FakeTransients(table_of(1, 2861.5, 2551.95))
+        code, results = tune.cover_runs(AC_RANGES, runs)
+        self.assertEqual(code, 1)
+        self.assertEqual(sorted(runs.asked), [(1, volts) for volts in tank.VTUNE_STEPS])
+        self.assertEqual(len(results), 5)
+
+    def test_a_close_code_that_covers_better_is_chosen(self):
+        # Code 1 keeps 6 MHz at its top; with that shift code 0 is predicted at 7 MHz, runs at its
+        # ends, keeps 10 MHz and then runs its middle steps
+        table = {**table_of(1, 2856, 2545), **table_of(0, 2905, 2590)}
+        runs = FakeTransients(table)
+        code, _ = tune.cover_runs(AC_RANGES, runs)
+        self.assertEqual(code, 0)
+        self.assertEqual(len(runs.asked), 10)
+        self.assertEqual(runs.asked[5:7], [(0, 0.1), (0, 1.1)])
+
+    def test_a_close_code_that_covers_worse_runs_only_its_ends(self):
+        table = {**table_of(1, 2856, 2545), **table_of(0, 2905, 2597)}
+        runs = FakeTransients(table)
+        code, _ = tune.cover_runs(AC_RANGES, runs)
+        self.assertEqual(code, 1)
+        self.assertEqual(len(runs.asked), 7)
+
+    def test_a_first_code_that_does_not_settle_runs_every_code(self):
+        table = {**table_of(0, 2905, 2590), **table_of(2, 2800, 2500), **table_of(3, 2750, 2450)}
+        table.update({point: value for point, value in table_of(1, 2861.5, 2551.95).items()
+                      if point[1] != 0.1})
+        runs = FakeTransients(table)
+        code, _ = tune.cover_runs(AC_RANGES, runs)
+        self.assertEqual(code, 0)
+        self.assertEqual({point for point in runs.asked if point[0] != 1},
+                         {(other, volts) for other in (0, 2, 3) for volts in (0.1, 1.1)} |
+                         {(0, volts) for volts in (0.35, 0.6, 0.85)})
+
+    def test_no_settled_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            tune.cover_runs(AC_RANGES, FakeTransients({}))
+
+    def test_the_halved_step_joins_the_first_runs_at_the_binding_end(self):
+        # Code 1's top sets its predicted margin, so the top reruns at half the step
+        runs = FakeTransients(table_of(1, 2861.5, 2551.95))
+        tune.cover_runs(AC_RANGES, runs, halved_step_ps=1.5)
+        self.assertEqual(runs.asked[:6], [(1, volts) for volts in tank.VTUNE_STEPS] + [(1, 0.1, 1.5)])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -122,10 +122,15 @@ def fit_line(x, y, *columns):
 
 
 def fit_amplitude(points):
+    """Swing level, slope and code term; from the runs of one code the code term is 0."""
     codes = [point["code"] for point in points]
     volts = np.array([point["vtune"] for point in points]) - MID_VOLTS
-    level, slope, per_code = fit_line(volts, [point["gate_vpp_mv"] / 1e3 for point in points],
-                                      codes)
+    swings = [point["gate_vpp_mv"] / 1e3 for point in points]
+    if len(set(codes)) == 1:
+        level, slope = fit_line(volts, swings)
+        per_code = 0.0
+    else:
+        level, slope, per_code = fit_line(volts, swings, codes)
     return {"AMP_VPP_V": level, "AMP_SLOPE_V_PER_V": slope, "AMP_CODE_V": per_code}
 
 
@@ -193,39 +198,75 @@ def error_pct(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
-def gather(vddd, folder):
-    """Tune transients of every code at the five tuning steps, and the vtune poles."""
-    points = [(code, volts) for code in range(4) for volts in tank.VTUNE_STEPS]
+def training_code(ac_ranges, cover, results):
+    """The other code that AC, with the shift measured at the covering code's ends, puts nearest."""
+    pair = tune.end_pair(results, cover)
+    if pair is None:
+        raise ModelError(f"code {cover} has no settled ends")
+    margins = tune.predicted_margins(ac_ranges, *tune.measured_shifts(ac_ranges, cover, pair))
+    return next(code for code in tune.ranked(margins) if code != cover)
 
-    # The middle steps first: the tune bench runs every code's ends first, so where the two
-    # benches run side by side, the ends are more likely finished and taken from it by then
-    ends = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
-    order = sorted(points, key=lambda point: point[1] in ends)
-    results = tune.transients(order, vddd)
+
+def gather(vddd, folder):
+    """Tune transients of the covering code and of one other code at the five tuning steps, the
+    AC resonances of every code, and the vtune poles."""
+    ac_ranges = tune.ac_ranges_here()
+    cover, results = tune.cover_runs(ac_ranges, lambda points: tune.transients(points, vddd))
+    other = training_code(ac_ranges, cover, results)
+    progress(f"code {cover} covers; code {other} runs at every step for the fit")
+    results.update(tune.transients([(other, volts) for volts in tank.VTUNE_STEPS
+                                    if (other, volts) not in results], vddd))
+    points = [point for point in results if len(point) == 2]
     missing = [point for point in points if "f_mhz" not in results[point]]
     if missing:
         raise ModelError(f"no settled frequency at {missing}")
     runs = [{"code": code, "vtune": volts, "f_hz": results[(code, volts)]["f_mhz"] * 1e6,
-             **results[(code, volts)]} for code, volts in points]
+             **results[(code, volts)]} for code, volts in sorted(points)]
+    ac = [{"code": code, "vtune": volts, "f_hz": frequencies[index]}
+          for code, frequencies in sorted(ac_ranges.items())
+          for index, volts in enumerate(tank.VTUNE_STEPS)]
 
     # Small-signal pole from vtune to the varactor gates
     _, output = spice_run.run("benches/vtune_bw.sp", {}, "vtune_pole")
-    record = {"points": runs, "vtune_poles_hz": vtune_poles_hz(output)}
+    record = {"points": runs, "ac_points": ac, "vtune_poles_hz": vtune_poles_hz(output)}
     (folder / "runs.json").write_text(json.dumps(record, indent=1))
     return record
 
 
+def large_signal_points(ac_points, training):
+    """AC resonances of every code times the large-signal shift at each tuning step, the ratio of
+    the transient to the AC frequency of the training runs there (their mean over codes)."""
+    ac = {(point["code"], point["vtune"]): point["f_hz"] for point in ac_points}
+    ratios = {}
+    for run in training:
+        ratios.setdefault(run["vtune"], []).append(run["f_hz"] / ac[(run["code"], run["vtune"])])
+    return [{"code": code, "vtune": volts, "f_hz": f_hz * float(np.mean(ratios[volts]))}
+            for (code, volts), f_hz in sorted(ac.items())]
+
+
 def judge(record, folder):
-    # Hold out the covering code, and fit the tank and the swing on the other three
+    # Hold out the covering code; fit the tank on the AC resonances of every code with the shift of
+    # another code that ran at every step, and the swing on that code's runs
     runs = record["points"]
     by_point = {(run["code"], run["vtune"]): run for run in runs}
     ends = {code: (by_point[(code, tank.VTUNE_STEPS[0])]["f_hz"],
-                   by_point[(code, tank.VTUNE_STEPS[-1])]["f_hz"]) for code in range(4)}
+                   by_point[(code, tank.VTUNE_STEPS[-1])]["f_hz"]) for code in range(4)
+            if (code, tank.VTUNE_STEPS[0]) in by_point and (code, tank.VTUNE_STEPS[-1]) in by_point}
+    if not ends:
+        raise ModelError("no code ran at both tuning ends")
     cover, margin = tank.covering_code({code: list(pair) for code, pair in ends.items()})
-    progress(f"code {cover} covers, {margin:.1f} MHz margin; it is held out of the tank fit")
-    training = [run for run in runs if run["code"] != cover]
-    held = [run for run in runs if run["code"] == cover]
-    params, fit_error = fit_tank(training)
+    full = [code for code in range(4)
+            if all((code, volts) in by_point for volts in tank.VTUNE_STEPS)]
+    if cover not in full:
+        raise ModelError(f"code {cover} covers but did not run at every tuning step")
+    trained = [code for code in full if code != cover]
+    if not trained:
+        raise ModelError("no code besides the covering one ran at every tuning step")
+    progress(f"code {cover} covers, {margin:.1f} MHz margin; it is held out of the fit, "
+             f"which takes the shift of code {trained}")
+    training = [run for run in runs if run["code"] in trained]
+    held = [by_point[(cover, volts)] for volts in tank.VTUNE_STEPS]
+    params, fit_error = fit_tank(large_signal_points(record["ac_points"], training))
     params.update(fit_amplitude(training))
     params.update(fit_startup(held))
     params.update(fit_poles(record["vtune_poles_hz"]))

@@ -38,9 +38,10 @@ def model_run(spec, corner):
 
 
 def code_curve(record, code):
-    """Tuning voltages and frequencies of one code's runs, in vtune order."""
-    return zip(*sorted((run["vtune"], run["f_hz"]) for run in record["points"]
-                       if run["code"] == code))
+    """Tuning voltages and frequencies of one code's runs, in vtune order; empty lists where the
+    code did not run."""
+    pairs = sorted((run["vtune"], run["f_hz"]) for run in record["points"] if run["code"] == code)
+    return [volts for volts, _ in pairs], [f_hz for _, f_hz in pairs]
 
 
 def tuning_plot(spec, corners, path):
@@ -51,10 +52,9 @@ def tuning_plot(spec, corners, path):
         record, params, cover = model_run(spec, corner)
         for code in range(4):
             volts, frequencies = code_curve(record, code)
-            marker, = axes.plot(volts, np.array(frequencies) / 1e9, "o", markersize=4,
-                                label=f"code {code}" + (" (held out)" if code == cover else ""))
-            axes.plot(fine, model.tank_freq_hz(params, code, fine) / 1e9, "-", linewidth=1,
-                      color=marker.get_color())
+            line, = axes.plot(fine, model.tank_freq_hz(params, code, fine) / 1e9, "-", linewidth=1,
+                              label=f"code {code}" + (" (held out)" if code == cover else ""))
+            axes.plot(volts, np.array(frequencies) / 1e9, "o", markersize=4, color=line.get_color())
         axes.axhspan(2.60, 2.85, color="0.9", zorder=0)
         axes.set_xlabel("vtune (V)")
         axes.set_title(f"{corner}: extracted transients (dots), model (lines)", fontsize=8)
@@ -110,14 +110,18 @@ def impedance_plot(spec, code, path):
 
 
 def kvco_table(spec):
-    """Markdown table of Kvco between tuning steps, every code and corner, in MHz/V."""
+    """Markdown table of Kvco between tuning steps, in MHz/V, for every corner and each code that
+    ran at all five steps there."""
     steps = tank.VTUNE_STEPS
     middles = ", ".join(f"{0.5 * (a + b):.3g}" for a, b in zip(steps[:-1], steps[1:]))
     lines = [f"| Corner | Code | Kvco at vtune {middles} V (MHz/V) |", "|---|---|---|"]
     for corner in CORNERS:
         record, _, _ = model_run(spec, corner)
         for code in range(4):
-            _, slopes = model_records.kvco_mhz_per_v(*code_curve(record, code))
+            volts, frequencies = code_curve(record, code)
+            if len(volts) != len(steps):
+                continue
+            _, slopes = model_records.kvco_mhz_per_v(volts, frequencies)
             lines.append(f"| {corner} | {code} | " + ", ".join(f"{value:.0f}" for value in slopes)
                          + " |")
     return lines

@@ -1,10 +1,13 @@
 """Run one ngspice deck of a command bench."""
+import fcntl
 import hashlib
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +18,7 @@ ERROR_MARKS = ("Error", "error:", "Fatal", "doAnalyses", "too small", "singular"
 # deck again, kept in the run's own spec folder, which signoff empties at every run
 SHARED_FOLDER = "shared_runs"
 DONE_MARK = "done"
+CPU_FILE = "cpu_seconds"
 
 
 class SimulationError(RuntimeError):
@@ -99,7 +103,7 @@ def shared_root(folder):
 
 def _link_files(source, target):
     for path in sorted(source.iterdir()):
-        if path.is_file() and path.name not in ("run.sp", ".spiceinit", DONE_MARK):
+        if path.is_file() and path.name not in ("run.sp", ".spiceinit", DONE_MARK, CPU_FILE):
             destination = target / path.name
             if destination.exists():
                 destination.unlink()
@@ -136,12 +140,51 @@ def publish_shared(root, key, folder):
         shutil.rmtree(scratch, ignore_errors=True)
 
 
+@contextmanager
+def held(root, key):
+    """Hold the lock of one shared deck, so that a bench asking for a deck that another bench is
+    running waits for that run instead of simulating it a second time."""
+    if root is None:
+        yield
+        return
+    root.mkdir(parents=True, exist_ok=True)
+    with open(root / f".{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def simulate(folder, timeout_s=None):
+    """Run ngspice on the folder's run.sp; its output, exit code and CPU seconds."""
+    with open(folder / "run.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        start = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(process.pid, 0 if timeout_s is None else os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout_s:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{folder.name}: ngspice ran over {timeout_s} s")
+            time.sleep(0.5)
+    # Popen did not reap the process itself, so its exit code is set here
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    (folder / CPU_FILE).write_text(f"{cpu_s:.1f}\n")
+    return (folder / "run.log").read_text(), process.returncode, cpu_s
+
+
 def run(template, params, name, timeout_s=None, shared=False, edits=None):
     """Run one deck in its own folder. With shared, a finished run of a deck that simulates the
     same (same kit corner, cells, netlist and values) in another bench of the same signoff run is
-    taken instead of simulating it again, and this run is offered to the others. edits maps a
-    whole line of the template to the line that replaces it. The bench's own time-out in the
-    signoff configuration ends a run that hangs; timeout_s adds one of its own."""
+    taken instead of simulating it again, and this run is offered to the others; a bench that asks
+    while the other still runs it waits. edits maps a whole line of the template to the line that
+    replaces it. The bench's own time-out in the signoff configuration ends a run that hangs;
+    timeout_s adds one of its own."""
     folder = run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -149,23 +192,22 @@ def run(template, params, name, timeout_s=None, shared=False, edits=None):
     (folder / "run.sp").write_text(text)
     root = shared_root(folder.parent) if shared else None
     key = deck_key(text, (folder / ".spiceinit").read_text()) if root else None
-    if root is not None:
-        taken = take_shared(root, key, folder)
-        if taken is not None:
-            output, source = taken
-            log(f"{name}: the same deck already ran in this signoff run; its result is taken "
-                f"from {source}")
-            return folder, output
-    log(f"running {name} ({template}, {params})")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout_s)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
-    bad = [line for line in output.splitlines() if any(mark in line for mark in ERROR_MARKS)]
-    if bad:
-        raise SimulationError(f"{name}: {bad[0].strip()}")
-    if root is not None:
-        publish_shared(root, key, folder)
+    with held(root, key):
+        if root is not None:
+            taken = take_shared(root, key, folder)
+            if taken is not None:
+                output, source = taken
+                log(f"{name}: the same deck already ran in this signoff run; its result is taken "
+                    f"from {source}")
+                return folder, output
+        log(f"running {name} ({template}, {params})")
+        output, returncode, cpu_s = simulate(folder, timeout_s)
+        log(f"{name}: ngspice used {cpu_s:.1f} CPU-s")
+        if returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {returncode}, see {folder / 'run.log'}")
+        bad = [line for line in output.splitlines() if any(mark in line for mark in ERROR_MARKS)]
+        if bad:
+            raise SimulationError(f"{name}: {bad[0].strip()}")
+        if root is not None:
+            publish_shared(root, key, folder)
     return folder, output

@@ -13,16 +13,25 @@ import tank  # noqa: E402
 T_ENABLE = 2e-9
 
 # ngspice runs at once, each on one thread in its own folder
-WORKERS = 4
+WORKERS = 6
+
+# Large-signal frequency over the AC resonance at the tuning ends, over every code at the five
+# corners (tune and zin on commit 610647c): 0.964 to 0.977 at the top (vtune 0.1 V) and 0.958 to
+# 0.969 at the bottom (1.1 V). Between the ends the shift is taken as linear in the step.
+SHIFT_TOP = 0.970
+SHIFT_BOTTOM = 0.963
+
+# Other codes whose predicted margin comes within this of the first code's measured one run too.
+# At one corner the shift differs by at most 0.2 % (6 MHz) between neighbouring codes, and by at
+# most 0.5 % between codes 0 and 3, whose margins lie about 100 MHz apart.
+CLOSE_MHZ = 10.0
 
 # The deck integrates with gear and steps of at most 8 ps. A corner that sets the parameter
 # trap_step_ps runs the trapezoidal rule with steps of at most that many ps instead, whose
 # frequency error falls as the square of the step: at the bottom of code 3 near 2.59 GHz, gear at
 # 8 ps read 1.4 MHz below trap at 3 ps and trap at 3 ps 0.2 MHz below 1.5 ps
 # (doc/notes/oscillator.md). Such a corner also reruns the end that sets
-# the cover margin at half the step, beside the middle steps, to show that the margin is converged.
-# A corner may set first_code, and then only the codes from it to 3 are run: where the band sits
-# highest, the codes below cannot reach 2.60 GHz, and a code that covers shows the row met.
+# the cover margin at half the step, beside the other steps, to show that the margin is converged.
 DECK_METHOD = ".option method=gear reltol=1e-4 klu"
 DECK_TRAN = "tran 4p 100n 0 8p"
 
@@ -128,44 +137,103 @@ def best_code(ends):
     return tank.covering_code(settled)
 
 
+def shifted(frequencies, top_shift, bottom_shift):
+    """AC resonances in vtune order times a shift that runs linearly from the top to the bottom."""
+    last = len(frequencies) - 1
+    return [value * (top_shift + (bottom_shift - top_shift) * index / last)
+            for index, value in enumerate(frequencies)]
+
+
+def predicted_margins(ac_ranges, top_shift=SHIFT_TOP, bottom_shift=SHIFT_BOTTOM):
+    """Cover margin of every code in MHz from its AC resonances and a large-signal shift."""
+    return {code: tank.cover_margin_mhz(shifted(frequencies, top_shift, bottom_shift))
+            for code, frequencies in ac_ranges.items()}
+
+
+def ranked(margins):
+    """Codes from the largest margin down; ties go to the lower code."""
+    return sorted(margins, key=lambda code: (-margins[code], code))
+
+
+def end_pair(results, code):
+    """Top and bottom frequency of one code in Hz, or None where either end did not settle."""
+    values = [results.get((code, volts), {}).get("f_mhz")
+              for volts in (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])]
+    return None if None in values else (values[0] * 1e6, values[1] * 1e6)
+
+
+def measured_shifts(ac_ranges, code, pair):
+    """Large-signal shift at the top and the bottom of one code from its transient ends."""
+    return pair[0] / ac_ranges[code][0], pair[1] / ac_ranges[code][-1]
+
+
+def cover_runs(ac_ranges, run_points, halved_step_ps=None):
+    """Covering code, and the figures of every run made to find it, keyed by point.
+
+    run_points runs (code, vtune) points, or (code, vtune, step_ps), side by side and returns
+    their figures keyed by point. The code that AC predicts best runs at all five steps. Its ends
+    give this corner's shift, and every other code predicted within CLOSE_MHZ of its margin, or
+    above it, runs at both ends. Where the first code does not settle at both ends, every other
+    code runs at both ends. The covering code is the best of the codes run. With halved_step_ps,
+    the end that the prediction says sets the first code's margin is rerun at that step as well.
+    """
+    first = ranked(predicted_margins(ac_ranges))[0]
+    points = [(first, volts) for volts in tank.VTUNE_STEPS]
+    if halved_step_ps is not None:
+        end = binding_end(shifted(ac_ranges[first], SHIFT_TOP, SHIFT_BOTTOM))
+        points.append((first, tank.VTUNE_STEPS[end], halved_step_ps))
+    results = run_points(points)
+    ends = {first: end_pair(results, first)}
+
+    # Other codes near the first, predicted with the shift measured at this corner
+    if ends[first] is None:
+        others = [code for code in sorted(ac_ranges) if code != first]
+    else:
+        margins = predicted_margins(ac_ranges, *measured_shifts(ac_ranges, first, ends[first]))
+        frequencies = [results[(first, volts)].get("f_mhz") for volts in tank.VTUNE_STEPS]
+        if None in frequencies:
+            margin = tank.cover_margin_mhz(list(ends[first]))
+        else:
+            margin = tank.cover_margin_mhz([value * 1e6 for value in frequencies])
+        others = [code for code in ranked(margins)
+                  if code != first and margins[code] >= margin - CLOSE_MHZ]
+    if others:
+        progress(f"codes {others} run at the ends beside code {first}")
+        ends_volts = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+        results.update(run_points([(code, volts) for code in others for volts in ends_volts]))
+        ends.update({code: end_pair(results, code) for code in others})
+
+    # Fill in the middle steps where another code covers better
+    code, _ = best_code(ends)
+    if code != first:
+        results.update(run_points([(code, volts) for volts in tank.VTUNE_STEPS[1:-1]]))
+    return code, results
+
+
+def ac_ranges_here():
+    """AC resonances of every code in vtune order, from the zin sweeps of this corner."""
+    folder, _ = spice_run.run("benches/zin.sp", {}, "ac", shared=True)
+    return tank.code_ranges(tank.load_all(folder))
+
+
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     step_ps = float(os.environ["SIGNOFF_TRAP_STEP_PS"]) if "SIGNOFF_TRAP_STEP_PS" in os.environ else None
-    codes = range(int(float(os.environ.get("SIGNOFF_FIRST_CODE", "0"))), 4)
-    if not codes:
-        raise measure.MeasureError("first_code leaves no code to run")
-    top_volts, bottom_volts = tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1]
 
-    # Show the AC prediction beside the transient choice
-    folder, _ = spice_run.run("benches/zin.sp", {}, "ac", shared=True)
-    ranges = tank.code_ranges(tank.load_all(folder))
-    code, margin = tank.covering_code(ranges)
-    progress(f"AC predicts code {code} with {margin:.1f} MHz margin")
-
-    # Run every code at both tuning ends, since the large-signal shift differs by code
-    results = transients([(code, volts) for code in codes for volts in (top_volts, bottom_volts)],
-                         vddd, step_ps)
-    ends = {}
-    for code in codes:
-        top, bottom = (results[(code, volts)].get("f_mhz") for volts in (top_volts, bottom_volts))
-        ends[code] = None if top is None or bottom is None else (top * 1e6, bottom * 1e6)
+    # Choose the codes to run from the AC prediction
+    ac_ranges = ac_ranges_here()
+    margins = predicted_margins(ac_ranges)
+    progress("AC with the large-signal shift predicts margins " + ", ".join(
+        f"code {code} {margins[code]:.1f} MHz" for code in sorted(margins)))
+    halved = None if step_ps is None else step_ps / 2
     try:
-        code, margin = best_code(ends)
+        code, results = cover_runs(ac_ranges, lambda points: transients(points, vddd, step_ps),
+                                   halved)
     except measure.MeasureError as problem:
         progress(f"{problem}; no figures printed")
         return
-    progress(f"code {code} covers best in the transients, {margin:.1f} MHz margin at the ends")
+    progress(f"code {code} covers best of the codes run")
 
-    # Fill in the middle tuning steps of that code, and with a trapezoidal step rerun the end that
-    # sets the margin at half the step beside them
-    points = [(code, volts) for volts in tank.VTUNE_STEPS[1:-1]]
-    check = None
-    if step_ps is not None:
-        # The ends are the first and last tuning steps, so this is also the end of the margin below
-        end = binding_end(ends[code])
-        check = (code, tank.VTUNE_STEPS[end], step_ps / 2)
-        points.append(check)
-    results.update(transients(points, vddd, step_ps))
     chosen = {volts: results[(code, volts)] for volts in tank.VTUNE_STEPS}
 
     # Print each run's own figures, then the band margin once every run has a frequency
@@ -179,15 +247,22 @@ def main():
         return
     frequencies = [chosen[volts]["f_mhz"] * 1e6 for volts in tank.VTUNE_STEPS]
     print(f"cover_margin_mhz = {tank.cover_margin_mhz(frequencies):.3f}")
-    if check is not None:
-        halved = results[check].get("f_mhz")
-        if halved is None:
-            progress(f"no step shift: the run at {check[2]:g} ps did not settle")
-            return
-        shift, ratio = step_shift(frequencies, end, halved * 1e6)
-        progress(f"vtune {check[1]} V at {check[2]:g} ps moves the margin by {shift:.3f} MHz")
-        print(f"step_shift_mhz = {shift:.3f}")
-        print(f"step_shift_ratio = {ratio:.4f}")
+
+    # With a trapezoidal step, the end that sets the margin also runs at half the step
+    if step_ps is None:
+        return
+    end = binding_end(frequencies)
+    check = (code, tank.VTUNE_STEPS[end], halved)
+    if check not in results:
+        results.update(transients([check], vddd, step_ps))
+    halved_f = results[check].get("f_mhz")
+    if halved_f is None:
+        progress(f"no step shift: the run at {halved:g} ps did not settle")
+        return
+    shift, ratio = step_shift(frequencies, end, halved_f * 1e6)
+    progress(f"vtune {check[1]} V at {halved:g} ps moves the margin by {shift:.3f} MHz")
+    print(f"step_shift_mhz = {shift:.3f}")
+    print(f"step_shift_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -19,40 +19,44 @@ The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en r
 
 The model bench (`tools/model.py`, signoff bench `model`) runs at every corner on the extracted leaf blocks:
 
-1. the tune transient (the deck of the tune bench, 100 ns from en) of every band code at vtune 0.1, 0.35, 0.6, 0.85 and 1.1 V, 20 runs;
-2. the vtune_bw deck, for the pole at both tuning ends (the mean of the lightest and heaviest code at each end).
+1. the zin sweeps of every code at vtune 0.1, 0.35, 0.6, 0.85 and 1.1 V, for the AC resonances;
+2. the tune transients (the deck of the tune bench, 100 ns from en) that the tune bench runs to find the covering code, which are the covering code at the five steps and the ends of any code predicted near it (see the datasheet's tuning section);
+3. the tune transients of one other code at the five steps, the code that the AC resonances, scaled by the large-signal shift measured at the covering code's ends, put nearest to covering;
+4. the vtune_bw deck, for the pole at both tuning ends (the mean of the lightest and heaviest code at each end).
 
-The covering code is chosen from the transient ends as the tune bench chooses it, and it is held out. The tank parameters (C_GATE, C_GATE_UNIT, C_TUNE_UNIT and the four of C_var) are fitted to the other three codes' 15 frequencies by Levenberg-Marquardt on log f, and the swing by least squares on the same runs. Start-up, growth and settling come from the covering code's five runs, as the tune bench measures start-up (90 % of the settled envelope) and as `measure.envelope_time_constants` measures the two time constants.
+Decks that the tune bench also runs are simulated once in a sign-off run and read by both benches. The covering code is chosen from the transient ends as the tune bench chooses it, and it is held out. At each tuning step the ratio of the other code's transient frequency to its AC resonance gives the large-signal shift (0.958 to 0.977 over the corners), and the tank parameters (C_GATE, C_GATE_UNIT, C_TUNE_UNIT and the four of C_var) are fitted by Levenberg-Marquardt on log f to the AC resonances of all four codes times that shift. The swing's level and slope are fitted by least squares to the other code's five runs. Its code term AMP_CODE is 0, because one code gives no slope across codes. Start-up, growth and settling come from the covering code's five runs, as the tune bench measures start-up (90 % of the settled envelope) and as `measure.envelope_time_constants` measures the two time constants.
+
+On the tt record of the working tree with the enlarged gate-side units (`tests/cases/model_runs_tt.json`), this fit gives freq_error_pct 0.169 against 0.052 for the fit to the 15 transients of the other three codes that the bench made before. The large-signal shift dips near vtune 0.6 V, where the varactor's capacitance changes fastest, and differs by up to 0.2 % from code to code, which sets that error.
 
 The bench then writes the fit as a defparam module, runs the model in Icarus at the covering code's five tuning points (`model/model_bench.sv`), and prints:
 
 | Figure | Meaning |
 |---|---|
 | freq_error_pct | Largest difference between the model's clk_out frequency and the transistors', covering code, five points (the row model_agreement) |
-| fit_error_pct | Largest residual of the tank fit on the 15 training runs |
+| fit_error_pct | Largest residual of the tank fit on the 20 shifted AC resonances |
 | amp_error_pct | Largest difference of the settled gate swing, covering code |
 | gate_vpp_mv, transistor_gate_vpp_mv | Smallest settled gate swing, model and transistors |
 | startup_ns, transistor_startup_ns | Longest start-up, model and transistors |
 | c_gate_ff and the other capacitances, pole_low_mhz, pole_high_mhz | The fitted parameters |
 
-The frequency of the covering code is a true prediction, because none of its runs enters the tank fit. Its swing is predicted from the other codes too. Its start-up is fitted to its own five runs, so startup_ns beside transistor_startup_ns shows only how well a straight line in vtune holds.
+The frequency of the covering code is a true prediction, because none of its runs enters the tank fit. Its swing is predicted from the other code too. Its start-up is fitted to its own five runs, so startup_ns beside transistor_startup_ns shows only how well a straight line in vtune holds.
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the model bench from `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), whose tt figures were freq_error_pct 0.0522, fit_error_pct 0.0357, amp_error_pct 1.103 and start-up 36.8 ns against 37.48 ns. The fitted capacitances moved by up to 17 % against the fit before that change (C_VAR_HIGH_F 2.24 to 2.62 pF, C_GATE_F 1.34 to 1.23 pF) while the frequencies they give moved by a few MHz, because the fit is not unique. `tests/cases/model_runs_tt.json` is the record of an earlier tt run (the working tree that became commit 2807ff3, before M1's isolated well), kept as a test input of the fit, not as the defaults' source.
+The module's default parameters are the tt fit of the present model bench on the record `tests/cases/model_runs_tt.json`: the tt runs of `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), with the zin sweeps of the same run, keeping the ten transients that the bench now runs (codes 1 and 0 at the five steps). That fit gives freq_error_pct 0.169, fit_error_pct 0.0759, amp_error_pct 1.380 and start-up 36.8 ns against 37.48 ns. The fitted capacitances are not unique (C_GATE_F 1.77 pF here against 1.23 pF from the transients of the other three codes), while the frequencies they give agree within the errors above.
 
 ## Records on the model
 
-`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model of commit d5e4a3f gave:
+`make model-records` sweeps every code over vtune 0.1 to 1.1 V in 25 mV steps with the default (tt) parameters, times clk_out over 512 cycles after the vtune pole has settled, and measures start-up at each point (`model/record_bench.sv`, `tools/model_records.py`). A run on the model with the defaults above (the working tree that became the commit which fits the tank to the shifted AC resonances) gave:
 
 | Code | f over 0.1 to 1.1 V | Kvco, flattest to steepest | Steepest over flattest | Swing | Start-up |
 |---|---|---|---|---|---|
-| 0 | 2.9445 to 2.5987 GHz | -103 to -501 MHz/V | 4.88 | 1282 to 1471 mV | 36.6 to 36.8 ns |
-| 1 | 2.8905 to 2.5673 GHz | -94 to -469 MHz/V | 4.98 | 1277 to 1465 mV | 36.6 to 36.8 ns |
-| 2 | 2.8400 to 2.5371 GHz | -86 to -441 MHz/V | 5.10 | 1271 to 1460 mV | 36.6 to 36.8 ns |
-| 3 | 2.7926 to 2.5081 GHz | -80 to -415 MHz/V | 5.20 | 1266 to 1454 mV | 36.6 to 36.8 ns |
+| 0 | 2.9449 to 2.5984 GHz | -109 to -493 MHz/V | 4.53 | 1266 to 1487 mV | 36.6 to 36.8 ns |
+| 1 | 2.8923 to 2.5710 GHz | -99 to -458 MHz/V | 4.62 | 1266 to 1487 mV | 36.6 to 36.8 ns |
+| 2 | 2.8441 to 2.5452 GHz | -91 to -427 MHz/V | 4.68 | 1266 to 1487 mV | 36.6 to 36.8 ns |
+| 3 | 2.7996 to 2.5208 GHz | -85 to -399 MHz/V | 4.72 | 1266 to 1487 mV | 36.6 to 36.8 ns |
 
-Kvco is flattest at 0.1 V and steepest near 0.85 V, where the accumulation varactor turns on. A PLL loop designed for the steepest Kvco sees a loop gain about five times lower at the bottom of the tuning range. The model is deterministic, so its start-up has no spread. The spread of the transistors' start-up over mismatch is judged by the row startup_mismatch, not here.
+The swing is the same for every code, because the fit's code term is 0. Kvco is flattest at 0.1 V and steepest near 0.85 V, where the accumulation varactor turns on. A PLL loop designed for the steepest Kvco sees a loop gain four to five times lower at the bottom of the tuning range. The model is deterministic, so its start-up has no spread. The spread of the transistors' start-up over mismatch is judged by the row startup_mismatch, not here.
 
 ## Failures met
 

@@ -52,7 +52,7 @@ The specification asks for accumulation-mode varactors, and the circuit keeps th
 
 The first cut fed the drain through 22 ohm with 0.94 pF to vss, about 60 ohm at 2.75 GHz, so M1's drain swung and Cgd fed part of the negative resistance back. The drain resistor is 4 ohm and the decoupling capacitor 21.6 pF.
 
-The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench runs every code at both tuning ends and takes the code with the largest transient margin, as a production trim would.
+The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench therefore predicts each code's margin from the AC resonances times the large-signal shift at each tuning end (0.970 at 0.1 V and 0.963 at 1.1 V, the middle of 0.964 to 0.977 and 0.958 to 0.969 seen over every code at the five corners on commit 610647c), runs the best code at all five steps, and then runs the ends of every other code that the shift measured on that code puts within 10 MHz of its margin. It takes the code with the largest transient margin among those, as a production trim would. Running every code at both ends, as the bench did before, took eight transients a corner where this takes five to seven.
 
 ### Negative resistance at low supply, hot, with slow passives
 
