@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit 3d3c859 on 2026-12-26, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit c1d6c81 on 2026-12-27, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
 
 Findings of the first review
 ----------------------------
@@ -50,13 +50,13 @@ Findings of the first review
      - Re Za over tank loss fell to about 1.6 at ss_hot at the top of the band.
      - major
      - M1 at 640 um and 4.2 mA (gm about 60 mS) in an isolated p-well with its body on its source, C_gate set by C1 against the tuning range, drain at RF ground. Finding A re-centred it on real losses.
-     - zin at every corner, every code (2.357 worst, ss_hot, extracted and in RF mode). negres_mismatch with 8 samples at tt (2.566 worst). zin at nine pairings of transistor and passive corners at 1.08 V and 85 C (2.324 worst, ``signoff/low_supply_hot.toml``). Runs on commit 610647c.
+     - zin at every corner, every code (2.357 worst, ss_hot, extracted and in RF mode). negres_mismatch with 8 samples at tt (2.566 worst). zin at nine pairings of transistor and passive corners at 1.08 V and 85 C (2.324 worst, ``signoff/low_supply_hot.toml``).
      - fixed
    * - 7
      - The corners paired slow transistors with slow passives only, so the true frequency extremes were never run.
      - major
      - Five corners, with ss_hot_bcs and ff_hot_wcs. The divider is sized for 3.3 GHz.
-     - tune at ss_hot_bcs (code 3, margin 12.2 MHz) and ff_hot_wcs (code 0, margin 11.9 MHz), on commit 610647c. ``signoff/cold_bcs.toml`` runs tune with ss transistors and bcs passives at -20 C. The other crossings were run once with ``make crossings`` (doc/crossings.md).
+     - tune at ss_hot_bcs (code 3, margin 12.2 MHz) and ff_hot_wcs (code 0, margin 11.9 MHz). ``signoff/cold_bcs.toml`` runs tune with ss transistors and bcs passives at -20 C. The other crossings were run once with ``make crossings`` (doc/crossings.md).
      - fixed
    * - 8
      - The cascode mirror could not reach vgate at 1.08 V, so vgate followed vdd.
@@ -112,7 +112,7 @@ Cases of the second review
      - Dice between the corners could fall in a gap where no code covers the band.
      - major
      - The project row band_overlap asks, from the zin sweep, that the next code's top over this code's bottom is at least 2.85/2.60.
-     - zin at every corner (1.0889 worst, ss_hot_bcs, against 1.0962, commit 610647c). The RF-mode varactor narrows each code's range (finding A). The transient cover row holds at every corner.
+     - zin at every corner (1.0889 worst, ss_hot_bcs, against 1.0962). The RF-mode varactor narrows each code's range (finding A). The transient cover row holds at every corner.
      - open (pending)
    * - 5
      - Rows that require extracted transistors can all pass on the schematic.
@@ -188,13 +188,13 @@ Review of the first cut
      - The device models left out the tank's losses. In the kit's RF mode a 1 um varactor unit reads Q 1.7 at 1.1 V, negres fell to 1.5 at ss_hot and no code covered the band.
      - blocker
      - Every MOS on the tank is in the kit's RF mode, on the schematic (with m for parallel units) and in the extraction, which signoff copies from the schematic. The varactor is 172 units of 4 um by 0.35 um (Q 43 to 6.4), redrawn to halve its wiring; the tail, buffer and bank were re-sized and the bank got units on ind_gate. Five recorded attempts in doc/notes/oscillator.md, with a hand estimate of the losses.
-     - zin, tune, pnoise and cv at every corner on the extracted blocks: negres 2.357 worst (ss_hot, M1's body on its source), cover 11.9 MHz worst (ff_hot_wcs), phase noise -108.9 dBc/Hz worst (runs on commit 610647c; pnoise at ff_hot_wcs alone). The unit's C ratio (2.51, row varactor_ratio) and band_overlap (1.0889) stay unmet, with the inversion-mode figures as a recommendation for the specification.
+     - zin, tune, pnoise and cv at every corner on the extracted blocks: negres 2.357 worst (ss_hot, M1's body on its source), cover 11.9 MHz worst (ff_hot_wcs), phase noise -108.9 dBc/Hz worst (ff_hot_wcs). The unit's C ratio (2.51, row varactor_ratio) and band_overlap (1.0889) stay unmet, with the inversion-mode figures as a recommendation for the specification.
      - fixed; two project rows pending
    * - B
      - A vtune step dragged the tank's DC node through cb and stopped the oscillator for microseconds.
      - blocker
      - A 5 kOhm hold resistor from ind_tune to vgate, with vgate held by a 2.4 pF capacitor, returns the node in tens of nanoseconds.
-     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least 0.926 (ramp, ss_hot) and 0.975 (steps, ss_cold) of the settled swing, recovery 0 ns (ramp, every corner) and 8.3 ns (steps, ss_cold) at most.
+     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least 0.925 (ramp, ss_hot) and 0.975 (steps, ss_cold) of the settled swing, recovery 0 ns (ramp, every corner) and 8.0 ns (steps, ss_cold) at most.
      - fixed
    * - C
      - The drawn core and the inductor's ports add capacitance at ind_gate and ind_tune that 40 fF estimates did not cover.
@@ -212,17 +212,17 @@ Review of the first cut
      - The 6 mA supply row had no statistical margin.
      - major
      - The tail mirror's reference diode is 8 um by 1 um (four times the area), and the buffer runs at 0.35 mA.
-     - current with 30 fixed-seed samples at tt: mean 5.234 mA, mean plus three sigma 5.405 mA (row supply_current_3sigma).
+     - current with 30 fixed-seed samples at tt: mean plus three sigma 5.400 mA (row supply_current_3sigma).
      - fixed
    * - F
      - The push bench shared one vtune node between its two oscillators, and one supply point lay outside the range.
      - minor
      - Each oscillator has its own tuning source, and the second supply point lies 50 mV inside the range.
-     - push at every corner: 0.2 to 15.3 MHz/V (band code 1, vtune 0.6 V).
+     - push at every corner: 0.3 to 15.9 MHz/V (band code 1, vtune 0.6 V).
      - fixed
    * - G
      - The README's run times came from no committed log.
      - minor
      - The README names the CI run and log that printed each time.
-     - The CI run of commit 3d3c859: its log's lines ``ci: finished in 6043 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
+     - The CI run of commit c1d6c81: its log's lines ``ci: finished in 10039 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
      - fixed

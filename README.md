@@ -25,30 +25,30 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-The figures of the tune and zin benches at the five corners, of the phase noise at ff_hot_wcs, of the 8 zin mismatch samples and of the two project configurations `signoff/low_supply_hot.toml` and `signoff/cold_bcs.toml` are from runs on commit 610647c on 2026-12-27: `signoff sim signoff/dubhe_tank.toml tune zin --samples 0`, `... pnoise --corner ff_hot_wcs --samples 0`, `... zin --corner tt --samples 8`, `signoff run signoff/low_supply_hot.toml` and `signoff run signoff/cold_bcs.toml`. Every other figure, unless its row names its run, is from the sign-off run of `signoff/dubhe_tank.toml` in `.ci/run` on a clean clone of commit 3d3c859 on 2026-12-26 (its check lines are copied in doc/ci_run.md), before the gate-side band units were enlarged, and was not rerun; no whole CI run of the later commits was made (Run time below). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+Every figure, unless its row names its run, is from the sign-off runs in `.ci/run` on a clean clone of commit c1d6c81 on 2026-12-27 (its check lines are copied in doc/ci_run.md). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
 | Some code covers 2.60 to 2.85 GHz (transient margin) | at least 0 MHz | 11.9 MHz | ff_hot_wcs | tune | extracted |
 | Same, typical corner | at least 0 MHz | 33.3 MHz | tt | tune | extracted |
-| Same, 3 mismatch samples (`signoff sim signoff/dubhe_tank.toml tune --corner ff_hot_wcs --samples 3` on commit 06dedd3) | at least 0 MHz | 8.1 MHz | ff_hot_wcs | tune | extracted |
-| Same, ss transistors with bcs passives at -20 C, 1.08 V and 1.32 V, trapezoidal rule at 3 ps, codes 2 and 3 (project, `signoff/cold_bcs.toml`) | at least 0 MHz | 10.5 MHz (14.5 MHz at 1.08 V) | ss, bcs, -20 C, 1.32 V | tune | extracted |
+| Same, 3 mismatch samples (project) | at least 0 MHz | 8.1 MHz | ff_hot_wcs | tune | extracted |
+| Same, ss transistors with bcs passives at -20 C, 1.08 V and 1.32 V, trapezoidal rule at 3 ps (project, `signoff/cold_bcs.toml`) | at least 0 MHz | 10.5 MHz (14.5 MHz at 1.08 V) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Shift of that margin when its end is rerun at 1.5 ps, over the margin (project) | at most 0.1 | 0.019 (-0.204 MHz) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ss_hot | tune | extracted |
 | Negative resistance over tank loss, every code and vtune | at least 2 | 2.357 | ss_hot | zin | extracted |
 | Same, 8 mismatch samples | at least 2 | 2.566 | tt | zin | extracted |
 | Same, at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (project, `signoff/low_supply_hot.toml`) | at least 2 | 2.324 | tt, wcs passives | zin | extracted |
 | Tank reactance slope | at least 0 | 39.6 ohm/GHz | ss_hot_bcs | zin | extracted |
-| Phase noise at 1 MHz from 2.75 GHz (estimate; ff_hot_wcs, the worst corner of commit 3d3c859, alone rerun) | at most -106 dBc/Hz | -108.9 dBc/Hz | ff_hot_wcs | pnoise | extracted |
+| Phase noise at 1 MHz from 2.75 GHz (estimate) | at most -106 dBc/Hz | -108.9 dBc/Hz | ff_hot_wcs | pnoise | extracted |
 | Same, stretch | at most -112 dBc/Hz | -108.9 dBc/Hz (missed) | ff_hot_wcs | pnoise | extracted |
-| Buffer swing into the inverter | at least 300 mV | 689 mV | ss_hot | tune | extracted |
+| Buffer swing into the inverter | at least 300 mV | 688 mV | ss_hot | tune | extracted |
 | Divide ratio | 7.99 to 8.01 | 7.9998 | ss_cold | tune | extracted |
 | Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias | extracted |
 | Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias | schematic |
-| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.329 mA | tt | current | extracted |
-| Pushing (stretch), band code 1 at vtune 0.6 V, vdd moved with vddd held | at most 60 MHz/V | 15.3 MHz/V | ff_hot_wcs | push | extracted |
-| Test-mode count against the transistor frequency | at most 1 count | 0.57 count | ss_hot_bcs | system | extracted |
-| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.182 % | ff_hot_wcs | model | model against extracted |
+| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.323 mA | tt | current | extracted |
+| Pushing (stretch), band code 1 at vtune 0.6 V, vdd moved with vddd held | at most 60 MHz/V | 15.9 MHz/V | ff_hot_wcs | push | extracted |
+| Test-mode count against the transistor frequency | at most 1 count | 0.59 count | ff_hot_wcs | system | extracted |
+| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.228 % | ff_hot_wcs | model | model against extracted |
 | Counter testbench around the model, failed checks | 0 | 0 | tt | logic_bench | RTL and model |
 | Unknown counter outputs after reset, Icarus | 0 | 0 | tt | logic_reset | RTL |
 | Routed counter, route and antenna violations | 0 | 0 | flow | flow | routed counter |
@@ -62,18 +62,18 @@ The figures of the tune and zin benches at the five corners, of the phase noise 
 | Frequency spread over the counting window (project) | at most 25 MHz | 0.33 MHz | ss_cold | system | extracted |
 | Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv | one kit device, as in the cell |
 | Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv | one kit device, as in the cell |
-| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.926 | ss_hot | vtune_ramp | extracted |
+| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.925 | ss_hot | vtune_ramp | extracted |
 | Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp | extracted |
 | Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.975 | ss_cold | vtune_step | extracted |
-| Recovery to 1 % after the steps (project) | at most 100 ns | 8.3 ns | ss_cold | vtune_step | extracted |
-| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project; ff_hot_wcs, the worst corner of commit 3d3c859, alone rerun, on commit 06dedd3) | at most 1.65 V | 1.348 V | ff_hot_wcs | stress | extracted |
-| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.405 mA | tt | current | extracted |
-| Start-up, 3 mismatch samples (project; the same run) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
+| Recovery to 1 % after the steps (project) | at most 100 ns | 8.0 ns | ss_cold | vtune_step | extracted |
+| Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.348 V | ff_hot_wcs | stress | extracted |
+| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.400 mA | tt | current | extracted |
+| Start-up, 3 mismatch samples (project) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
 | Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
 
-Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six ended in SIGNOFF PASS in the CI run of commit 3d3c859, and `signoff/band_bank.toml`, whose block changed since, again on commit d5e4a3f (`signoff run`, this session). `signoff/low_supply_hot.toml`, which runs the zin bench at the nine crossings of the row above, and `signoff/cold_bcs.toml` ended in SIGNOFF PASS in their runs on commit 610647c.
+Each drawn block also has its own configuration of kind analog, which runs the kit's DRC, LVS and capacitance extraction and one row on that block alone. All six, `signoff/low_supply_hot.toml`, which runs the zin bench at the nine crossings of the row above, and `signoff/cold_bcs.toml` ended in SIGNOFF PASS in the same CI run.
 
 | Block | Area (um2) | Row | Worst |
 |---|---|---|---|
@@ -86,11 +86,11 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit 3d3c859, is SIGNOFF OPEN; it was not run whole since. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
+The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit c1d6c81, is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 3d3c859 took 6043 s, 101 minutes, on the 8 cores of an earlier session's machine (the run's last line, `ci: finished in 6043 s`), and the CI of commit abebf15, with the same benches, 7147 s on the machine that judges the project. Of the 6043 s, the spec check of `signoff/dubhe_tank.toml` took 4963 s and its five planted faults 868 s; the lines are copied in doc/ci_run.md. CI is refused after 7200 s. Since then `signoff/cold_bcs.toml` adds 14 trapezoidal transients, which CI runs beside the macro's planted faults, and the macro's mismatch rows of tune start before its short jobs (doc/notes/run_time.md). No whole CI run of these commits was made: this session's machine runs ngspice about 2.4 times slower, about four hours for CI. Even 101 minutes is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit c1d6c81 took 10039 s on the 8 cores of this session's machine (the run's last line, `ci: finished in 10039 s`): 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its five planted faults. This machine runs ngspice about 1.9 times slower than the one on which commit 3d3c859 took 6043 s, a run that took 7147 s on the machine that judges the project, so the CI of commit c1d6c81 should take about 6300 s there, inside the 7200 s after which CI is refused. The planted faults left a third of the cores idle, so `.ci/run` now starts `signoff/cold_bcs.toml` (4049 CPU-s) with them rather than beside the spec check, which should save about 300 s more there; that order was not run as a whole CI. tune and the model bench now run ten transients a corner in place of twenty, and the spec check keeps the 8 cores 98 % busy, so its time is set by its 62,000 CPU-s (doc/notes/run_time.md has them bench by bench). That is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
 
 ## Ports
 

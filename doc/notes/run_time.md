@@ -1,6 +1,50 @@
 # CI run time
 
-The specification aims CI at 30 minutes, and CI is refused after 7200 s. `.ci/run` on a clean clone took 101 minutes (6043 s) on the 8 cores of an earlier session's machine (the CI run of commit 3d3c859, doc/ci_run.md), and the CI of commit abebf15, with the same benches, 7147 s on the machine that judges the project: inside the 7200 s, not inside the aim. The row `ci_time` in `signoff/pending` keeps it open. No whole CI run of the commits for issue 21 was made (below).
+The specification aims CI at 30 minutes on 8 cores, and CI is refused after 7200 s. `.ci/run` on a clean clone of commit c1d6c81 with an empty HOME took 10039 s on the 8 cores of this session's machine (its last line, doc/ci_run.md): 63 s to build and test, 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its planted faults. This machine runs ngspice about 1.9 times slower than the machine of the CI run of commit 3d3c859 (a tune transient at tt takes 270 to 290 CPU-s here against 137 to 145 there). The CI of commit abebf15, with the benches of commit 3d3c859 (6043 s on that machine), took 7147 s on the machine that judges the project, which is therefore about 1.6 times faster than this one. At that ratio the run of commit c1d6c81 would take about 6300 s there, and about 6000 s with cold_bcs started beside the faults (below). The row `ci_time` in `signoff/pending` keeps the 30-minute aim open.
+
+## Where the time goes
+
+The table gives the CPU seconds of every ngspice process of that CI run, summed by configuration and bench. They were recorded by running `.ci/run` with a wrapper in front of ngspice on PATH, outside the project, that logs each process's CPU time from its resource usage; the project itself records the CPU time of each run of its command benches (tune, model, pnoise) in the run's folder (`cpu_seconds`, written by `tools/spice_run.py`).
+
+| Configuration, check | Bench | ngspice runs | CPU-s | Largest run |
+|---|---|---|---|---|
+| dubhe_tank, spec | tune (five corners, three mismatch samples at ff_hot_wcs; each an AC sweep and five transients) | 48 | 12172 | 543 |
+| dubhe_tank, spec | vtune_ramp (one 1350 ns transient a corner) | 5 | 11189 | 2435 |
+| dubhe_tank, spec | model (the transients of tune that it ran first, one other code, the vtune pole) | 30 | 7280 | 500 |
+| dubhe_tank, spec | system (450 ns, whole circuit with the counter) | 5 | 6517 | 1609 |
+| dubhe_tank, spec | vtune_step (two 352 ns transients a corner) | 5 | 5831 | 1218 |
+| dubhe_tank, spec | current (30 samples at tt, reltol 1e-3) | 30 | 3663 | 137 |
+| dubhe_tank, spec | deadtank (five corners and 8 samples at each) | 45 | 3078 | 79 |
+| dubhe_tank, spec | push | 5 | 2691 | 781 |
+| dubhe_tank, spec | pnoise | 47 | 2261 | 170 |
+| dubhe_tank, spec | stress | 5 | 2218 | 524 |
+| dubhe_tank, spec | zin (five corners, 8 samples at tt) | 13 | 926 | 79 |
+| dubhe_tank, spec | divider_speed, selfbias, vtune_bw, divider_load, cv | 28 | 249 | 42 |
+| dubhe_tank, faults | hold_to_vss (tune at five corners, dead oscillator) | 60 | 4698 | 657 |
+| dubhe_tank, faults | rt_oversized (pnoise at five corners) | 57 | 3332 | 216 |
+| dubhe_tank, faults | c1_oversized and tail_narrow (zin at five corners each) | 10 | 810 | 97 |
+| cold_bcs, spec | tune (two corners, trapezoidal rule at 3 ps, 1.5 ps at the binding end) | 14 | 4049 | 443 |
+| low_supply_hot, spec | zin (nine crossings) | 9 | 734 | 86 |
+| the six block configurations | their one-row benches (divider: deadtank) | 38 | 1011 | 78 |
+| all | | | 72726 | |
+
+The spec check ran 7948 s, and with cold_bcs beside it used 62124 CPU-s of ngspice, so the 8 cores were busy 98 % of it. Its time is therefore set by the CPU time of its runs, not by their order. The planted faults ran 2026 s, with the cores busy 65 % of it, and hold_to_vss and rt_oversized ended last, within a minute of each other. signoff runs each fault's row at every corner, one corner after another: hold_to_vss runs tune five times with a dead oscillator (about 70 CPU-s a run, but 657 CPU-s for one run at tt), and rt_oversized runs pnoise five times.
+
+The largest items are the vtune ramp and step benches (every corner, as finding B of the design review requires; one transient of 1350 ns and two of 352 ns a corner), the tune and model transients, and the whole-circuit system bench (the specification's test-mode row at every corner). The 30-minute aim on 8 cores is 14,400 CPU-s, about a fifth of this run's 72,726 on this machine or a third of it on the judging machine, so no change of order reaches it.
+
+## Fewer tune transients (commit c1d6c81)
+
+The CI of commit 8e86b04 did not finish inside 7200 s on the judging machine. It added `signoff/cold_bcs.toml` (14 trapezoidal transients) to the benches of the CI of commit abebf15, which had passed with 53 s to spare, and its log showed nothing past the tests because `.ci/run` printed the sign-off logs only at the end.
+
+Fix, which changes what runs but no row and no limit:
+
+- tune predicts each code's cover margin from the zin sweeps times the large-signal shift at each tuning end (0.970 at 0.1 V, 0.963 at 1.1 V), runs the best code at the five steps, and then the ends of every other code that the shift measured on that code puts within 10 MHz of its margin (doc/notes/oscillator.md). Over the stored runs of the five corners, the three mismatch samples and cold_bcs, this picks the code that running every code picked, with five transients in place of eleven (six in place of eight at cold_bcs). In the CI run every corner, sample and cold_bcs corner ran the first code alone.
+- The model bench takes those runs and one other code at the five steps, and fits the tank to the AC resonances of all four codes times the shift that code shows (doc/notes/model.md): ten transients a corner in place of twenty. freq_error_pct rose from 0.048 to 0.182 % (CI run of commit 3d3c859) to 0.153 to 0.228 % in the CI run of commit c1d6c81, against 1.5 %.
+- `tools/spice_run.py` holds a lock for each shared deck, so a bench that asks for a deck while another bench runs it waits and takes the result.
+- The current bench runs at reltol 1e-3: tt sample 1 read 5.1518 mA against 5.1540 mA at 1e-4, in 108 against 246 CPU-s (both on this machine). The row's mean plus three sigma went from 5.405 to 5.3995 mA.
+- `.ci/run` prints the macro's log as it grows and the time at which each configuration ends.
+
+In the CI run of commit c1d6c81, cold_bcs ran beside the macro's spec check from the start and ended with SIGNOFF PASS after 1812 s of spec check. Its 4049 CPU-s then lengthen the spec check, whose cores were full, while the macro's faults left most cores idle. The commit after it therefore starts cold_bcs with the other configurations when the faults begin, as commit e3fdf17 did; that order was not run as a whole CI.
 
 ## Failure: CI over 7200 s
 
@@ -26,18 +70,18 @@ Changes to the order of the runs (commit e3fdf17), which change no row:
 
 - The other configurations start when the macro's planted faults begin (their folder appears in the macro's run folder), or when the macro's run ends. signoff runs each of the five faults with one core, and in the CI run of commit 3d3c859 they left most of the 8 cores idle for 868 s. cold_bcs, the longest of the others, starts beside the rest.
 - The rows cover_mismatch and startup_mismatch lead the project rows of `signoff/dubhe_tank.toml`, so that their tune runs, the longest jobs of those rows, no longer start after every other job (the last 630 s of the spec check of commit 3d3c859).
-- `patience = 2` in `signoff/dubhe_tank.toml` doubles every bench's time-out, because the tune bench's 30 minutes ended all five tune jobs in a CI run on this session's machine (below).
+- `patience = 2` in `signoff/dubhe_tank.toml` doubled every bench's time-out, because the tune bench's 30 minutes ended all five tune jobs in a CI run on a slower machine (below). Commit c1d6c81 raised it to 3, because its tune jobs start about 40 ngspice processes at once on the 8 cores. In its CI run the longest tune job took 32 minutes, against the 90 of its time-out.
 
-## Failure: no whole CI run in the session of issue 21
+## Failure: no whole CI run on a slower machine
 
-This session's machine runs ngspice about 2.4 times slower than the machine of the earlier sessions: the tune transient of code 1 at vtune 1.1 V, tt (gear, 8 ps, KLU, the deck of the stopped CI run of commit e3fdf17) took 336 CPU-s alone on the idle machine, against 137 to 145 CPU-s recorded for the same kind of deck before (the table below). Two CI runs were started and stopped:
+The machine of the session that enlarged the gate-side band units ran ngspice about 2.4 times slower than the machine of the earlier sessions: the tune transient of code 1 at vtune 1.1 V, tt (gear, 8 ps, KLU, the deck of the stopped CI run of commit e3fdf17) took 336 CPU-s alone on the idle machine, against 137 to 145 CPU-s recorded for the same kind of deck before (the table below). Two CI runs were started and stopped:
 
 - Commit d5e4a3f ran the macro's configuration with `-j 15` (three cores for each planted fault) and every other configuration beside it from the start, about 40 ngspice processes at once. Tune transients took 1200 to 1860 s from deck to log, which at about 40 processes on 8 cores is about 240 to 370 CPU-s each, the machine's speed alone. It was stopped after 40 minutes, before any time-out showed, because the run as a whole could not end inside the session.
 - Commit e3fdf17 ran at signoff's default cores. 30 minutes after the tune jobs began, none of their processes was left, each with a deck written and no log, as the bench's 30-minute time-out ends them; 4 to 9 of their 11 transients were done (600 to 1080 s each at about 25 processes). It was stopped then.
 
-At that speed a whole `.ci/run` takes about 2.4 times 6043 s, four hours, more than the session had left. The figures of the five corners in the README and datasheet are therefore from `signoff sim` runs of single benches on the working tree (each line names its run), and the whole CI of the final commit was not run here.
+At that speed a whole `.ci/run` takes about 2.4 times 6043 s, four hours, more than the session had left, so the whole CI of commit 8e86b04 was not run before it was submitted. The CI run of commit c1d6c81 (above) found the same machine kind about 1.9 times slower than the earlier one, measured on transients run alone and in the CI run's own CPU times.
 
-## Where the time goes
+## Where the time went in the CI run of commit 3d3c859
 
 These figures are from the run folders of the CI run of commit 3d3c859. A run's time is the time between the writing of its deck and of its log, so it includes the wait for a core: signoff runs eight bench-corner jobs at once, and tune, model and pnoise each run up to four ngspice processes inside a job, so the cores are oversubscribed: the sums below add up to 65906 s, against 39704 core-seconds in the 4963 s of the spec check.
 
@@ -60,8 +104,6 @@ Since the fix the model bench simulates 50 runs in place of 105 (55 taken from t
 
 KLU: on the tune transient of code 1 at vtune 0.6 V, tt (the deck of the CI run of commit 5e8c0f6, run side by side in two scratch folders while that CI ran) ngspice took 137 CPU-s with `.option klu` against 159 with its default sparse solver, and gave f 2775.0022 against 2775.0014 MHz, start-up 37.090 against 37.100 ns and buffer swing 824.806 against 824.803 mV. The kit's noise analysis does not run under KLU ("Noise simulation is not (yet) supported"), so only the macro's transient decks set it. Between the CI runs of commits 5e8c0f6 and 3d3c859 the figures moved in their last digits, and the step recovery time at ss_cold, which counts the last sample outside a 1 % band, from 7.9 to 8.3 ns.
 
-The mismatch samples' tune runs now start before the short jobs of the project rows (above).
-
 ## Attempts to shorten a transient
 
 These attempts were made on the design of commit 7d54879. Each changed one line of the same copied deck. The deck as in CI ran alone, and the three attempts side by side, each on one thread of the otherwise idle 8 cores; f and start-up come from `tools/tune.py`'s `run_figures` on the written waveform.
@@ -73,4 +115,4 @@ These attempts were made on the design of commit 7d54879. Each changed one line 
 | trapezoidal integration | 121 s | 2767.27 MHz (+0.8) | 41.55 ns | not adopted: 16 % saved, and the change of method would need its own comparison with gear at every corner and code |
 | largest step 12 ps | 132 s | 2766.46 MHz (0.0) | 41.11 ns | not adopted: 9 % saved |
 
-What would reach the 30-minute aim is fewer transients: choosing the code from the AC prediction and running only its neighbours, or running the tuning points of the mismatch samples on the real-number model. Both change what the rows judge, so neither is done.
+What would reach the 30-minute aim is fewer transients. Commit c1d6c81 chooses the code from the AC prediction with the large-signal shift (above), and the rows judge the same runs as before.
