@@ -90,7 +90,7 @@ The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit c1d6c81
 
 ## Run time
 
-`.ci/run` on a clean clone of commit c1d6c81 took 10039 s on the 8 cores of this session's machine (the run's last line, `ci: finished in 10039 s`): 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its five planted faults. This machine runs ngspice about 1.9 times slower than the one on which commit 3d3c859 took 6043 s, a run that took 7147 s on the machine that judges the project, so the CI of commit c1d6c81 should take about 6300 s there, inside the 7200 s after which CI is refused. The planted faults left a third of the cores idle, so `.ci/run` now starts `signoff/cold_bcs.toml` (4049 CPU-s) with them rather than beside the spec check, which should save about 300 s more there; that order was not run as a whole CI. tune and the model bench now run ten transients a corner in place of twenty, and the spec check keeps the 8 cores 98 % busy, so its time is set by its 62,000 CPU-s (doc/notes/run_time.md has them bench by bench). That is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit c1d6c81 took 10039 s on the 8 cores of this session's machine (the run's last line, `ci: finished in 10039 s`): 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its five planted faults. This machine runs ngspice about 1.9 times slower than the one on which commit 3d3c859 took 6043 s, and the same benches took 7147 s on the machine that judges the project (commit abebf15), so the CI of commit c1d6c81 should take about 6300 s there, inside the 7200 s after which CI is refused. The planted faults left a third of the cores idle, so `.ci/run` now starts `signoff/cold_bcs.toml` (4049 CPU-s) with them rather than beside the spec check, which should save about 300 s more there; that order was not run as a whole CI. tune and the model bench now run ten transients a corner in place of twenty, and the spec check keeps the 8 cores 98 % busy, so its time is set by its 62,000 CPU-s (doc/notes/run_time.md has them bench by bench). That is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
 
 ## Ports
 
