@@ -32,7 +32,7 @@ The spec check ran 7948 s, and with cold_bcs beside it used 62124 CPU-s of ngspi
 
 The largest items are the vtune ramp and step benches (every corner, as finding B of the design review requires; one transient of 1350 ns and two of 352 ns a corner), the tune and model transients, and the whole-circuit system bench (the specification's test-mode row at every corner). The 30-minute aim on 8 cores is 14,400 CPU-s, about a fifth of this run's 72,726 on this machine or a third of it on the judging machine, so no change of order reaches it.
 
-## Fewer tune transients (commit c1d6c81)
+## Failure: the CI of commit 8e86b04 over 7200 s, and fewer tune transients
 
 The CI of commit 8e86b04 did not finish inside 7200 s on the judging machine. It added `signoff/cold_bcs.toml` (14 trapezoidal transients) to the benches of the CI of commit abebf15, which had passed with 53 s to spare, and its log showed nothing past the tests because `.ci/run` printed the sign-off logs only at the end.
 
