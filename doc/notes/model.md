@@ -43,7 +43,7 @@ The frequency of the covering code is a true prediction, because none of its run
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the present model bench on the record `tests/cases/model_runs_tt.json`: the tt runs of `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), with the zin sweeps of the same run, keeping the ten transients that the bench now runs (codes 1 and 0 at the five steps). That fit gives freq_error_pct 0.169, fit_error_pct 0.0759, amp_error_pct 1.380 and start-up 36.8 ns against 37.48 ns. The fitted capacitances are not unique (C_GATE_F 1.77 pF here against 1.23 pF from the transients of the other three codes), while the frequencies they give agree within the errors above.
+The module's default parameters are the tt fit of the present model bench on the record `tests/cases/model_runs_tt.json`: the tt runs of `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), with the zin sweeps of the same run, keeping the ten transients that the bench now runs (codes 1 and 0 at the five steps; `tests/cases/model_record.py` replays the bench's choice on the stored runs and wrote the file). That fit gives freq_error_pct 0.169, fit_error_pct 0.0759, amp_error_pct 1.380 and start-up 36.8 ns against 37.48 ns. The fitted capacitances are not unique (C_GATE_F 1.77 pF here against 1.23 pF from the transients of the other three codes), while the frequencies they give agree within the errors above.
 
 ## Records on the model
 
