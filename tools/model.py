@@ -207,6 +207,13 @@ def training_code(ac_ranges, cover, results):
     return next(code for code in tune.ranked(margins) if code != cover)
 
 
+def ac_points(ac_ranges):
+    """The record's AC resonances, a point for every code and tuning step."""
+    return [{"code": code, "vtune": volts, "f_hz": frequencies[index]}
+            for code, frequencies in sorted(ac_ranges.items())
+            for index, volts in enumerate(tank.VTUNE_STEPS)]
+
+
 def gather(vddd, folder):
     """Tune transients of the covering code and of one other code at the five tuning steps, the
     AC resonances of every code, and the vtune poles."""
@@ -222,13 +229,11 @@ def gather(vddd, folder):
         raise ModelError(f"no settled frequency at {missing}")
     runs = [{"code": code, "vtune": volts, "f_hz": results[(code, volts)]["f_mhz"] * 1e6,
              **results[(code, volts)]} for code, volts in sorted(points)]
-    ac = [{"code": code, "vtune": volts, "f_hz": frequencies[index]}
-          for code, frequencies in sorted(ac_ranges.items())
-          for index, volts in enumerate(tank.VTUNE_STEPS)]
 
     # Small-signal pole from vtune to the varactor gates
     _, output = spice_run.run("benches/vtune_bw.sp", {}, "vtune_pole")
-    record = {"points": runs, "ac_points": ac, "vtune_poles_hz": vtune_poles_hz(output)}
+    record = {"points": runs, "ac_points": ac_points(ac_ranges),
+              "vtune_poles_hz": vtune_poles_hz(output)}
     (folder / "runs.json").write_text(json.dumps(record, indent=1))
     return record
 

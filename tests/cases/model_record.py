@@ -31,11 +31,8 @@ def main(runs_path, ac_folder, out_path):
     asked.extend((other, volts) for volts in tank.VTUNE_STEPS)
 
     # Write the kept runs beside every code's AC resonances
-    ac = [{"code": code, "vtune": volts, "f_hz": frequencies[index]}
-          for code, frequencies in sorted(ac_ranges.items())
-          for index, volts in enumerate(tank.VTUNE_STEPS)]
     record = {"about": ABOUT, "points": [stored[point] for point in sorted(set(asked))],
-              "ac_points": ac, "vtune_poles_hz": full["vtune_poles_hz"]}
+              "ac_points": model.ac_points(ac_ranges), "vtune_poles_hz": full["vtune_poles_hz"]}
     Path(out_path).write_text(json.dumps(record, indent=1))
     print(f"model_record: code {cover} and code {other}, {len(record['points'])} runs, "
           f"written to {out_path}", file=sys.stderr)
