@@ -3,13 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all model layout extract test main signoff crossings model-records flow clean
+.PHONY: all model layout extract netlist test main signoff crossings model-records flow clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-all: model layout extract
+all: model layout extract netlist
 
 # Counter model for d_cosim
 model:
@@ -37,6 +37,12 @@ build/extracted/%.merged.spice: build/layout/%.gds cells/%.spice signoff/%.toml 
 	signoff extract -D merged= signoff/$*.toml $*
 	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
+# The macro with its divider cut after the front end, for the benches that judge the tank
+netlist: build/netlist/dubhe_tank_front.spice
+
+build/netlist/dubhe_tank_front.spice: netlist/dubhe_tank.spice cells/divider.spice tools/front_netlist.py
+	python3 tools/front_netlist.py netlist/dubhe_tank.spice cells/divider.spice $@
+
 # Measurement tests, the project's own layout rules, the isolated well's model sizes, counter lint and the
 # d_cosim smoke run
 test: model layout extract
@@ -62,7 +68,7 @@ flow:
 	python3 tools/flow.py
 
 # Every configuration, whole, as CI runs it
-signoff: model layout extract
+signoff: model layout extract netlist
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,5 +1,6 @@
 current: supply current of core, bias and buffer after start-up
-.include $ROOT/netlist/dubhe_tank.spice
+* The divider is cut after its front end, which carries its whole load on buf_out
+.include $ROOT/build/netlist/dubhe_tank_front.spice
 
 * supplies and static pins, band code 1 at mid tuning
 Vdd vdd 0 {vdd}
@@ -16,7 +17,7 @@ Ven en_src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 Ren en_src en 1k
 
 * macro, off-core inductor and output loads
-Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank
+Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front
 Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f

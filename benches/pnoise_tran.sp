@@ -1,5 +1,6 @@
 pnoise_tran: enable transient with the inductor current for the tank power
-.include $ROOT/netlist/dubhe_tank.spice
+* The divider is cut after its front end, which carries its whole load on buf_out
+.include $ROOT/build/netlist/dubhe_tank_front.spice
 .param b0=0 b1=0 vt=0.6
 
 * supplies and static pins
@@ -17,7 +18,7 @@ Ven en_src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 Ren en_src en 1k
 
 * macro, off-core inductor and output loads
-Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank
+Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front
 Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f

@@ -1,5 +1,6 @@
 push: frequency at the corner's supply and 50 mV from it
-.include $ROOT/netlist/dubhe_tank.spice
+* The divider is cut after its front end, which carries its whole load on buf_out
+.include $ROOT/build/netlist/dubhe_tank_front.spice
 * The second supply point lies 50 mV inside the 1.08 to 1.32 V range, above or below the corner's.
 .param step={vdd > 1.27 ? -0.05 : 0.05}
 
@@ -27,11 +28,11 @@ Ven_b en_src_b 0 pulse(0 {vdd+step} 2n 100p 100p 1 2)
 Ren_b en_src_b en_b 1k
 
 * macros, inductors and loads
-Xa vdd_a vddd 0 iref_a en_a band0_a band1 vtune_a gate_a tune_a clk_a div_a dubhe_tank
+Xa vdd_a vddd 0 iref_a en_a band0_a band1 vtune_a gate_a tune_a clk_a div_a dubhe_tank_front
 Xind_a gate_a tune_a inductor
 Cclk_a clk_a 0 50f
 Cdiv_a div_a 0 20f
-Xb vdd_b vddd 0 iref_b en_b band0_b band1 vtune_b gate_b tune_b clk_b div_b dubhe_tank
+Xb vdd_b vddd 0 iref_b en_b band0_b band1 vtune_b gate_b tune_b clk_b div_b dubhe_tank_front
 Xind_b gate_b tune_b inductor
 Cclk_b clk_b 0 50f
 Cdiv_b div_b 0 20f

@@ -62,13 +62,17 @@ Cc2 c2 0 5f
 Cc1 c1 0 5f
 Cc0 c0 0 5f
 
-* A 1e-3 tolerance moves the carrier by about 0.3 %, the same in every window of a run, which
-* the figures of this bench compare with each other; it halves the run.
+* A 1e-3 tolerance moves the carrier the same in every window of a run, which the figures of this
+* bench compare with each other; it halves the run.
 * KLU solves the same matrices as the default sparse solver, about 14 % faster (doc/notes/run_time.md)
 .option method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an A device is in it, which halves
+* every step. The bridges only sample the analog nodes, so the analog default is kept (tt: 2.8074
+* against 2.8142 GHz, count error 0.296 against 0.432, 626 against 1334 CPU-s).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save en ind_gate div8 ref_clk test_start test_done test_pass c7 c6 c5 c4 c3 c2 c1 c0

@@ -1,5 +1,6 @@
 vtune_ramp: full-range vtune ramps at 2 V/us, code 0
-.include $ROOT/netlist/dubhe_tank.spice
+* The divider is cut after its front end, which carries its whole load on buf_out
+.include $ROOT/build/netlist/dubhe_tank_front.spice
 
 * supplies and static pins, code 0
 Vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ Vtune vtune_src 0 pwl(0 0.1 100n 0.1 600n 1.1 700n 1.1 1200n 0.1)
 Rtune vtune_src vtune 100
 
 * macro, off-core inductor and output loads
-Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank
+Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front
 Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f

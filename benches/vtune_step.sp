@@ -1,5 +1,6 @@
 vtune_step: 0.2 V vtune steps with 1 ns edges at both tuning ends, code 0
-.include $ROOT/netlist/dubhe_tank.spice
+* The divider is cut after its front end, which carries its whole load on buf_out
+.include $ROOT/build/netlist/dubhe_tank_front.spice
 .param rest=0.1 away=0.3
 
 * supplies and static pins, code 0
@@ -22,7 +23,7 @@ Vtune vtune_src 0 pwl(0 {rest} 100n {rest} 101n {away} 201n {away} 202n {rest})
 Rtune vtune_src vtune 100
 
 * macro, off-core inductor and output loads
-Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank
+Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front
 Xind ind_gate ind_tune inductor
 Cclk clk_out 0 50f
 Cdiv div8 0 20f

@@ -169,6 +169,27 @@ class SharedRunTests(unittest.TestCase):
         self.assertGreaterEqual(float((first / spice_run.CPU_FILE).read_text()), 0.0)
         self.assertFalse((second / spice_run.CPU_FILE).exists())
 
+    def test_a_template_of_the_front_cut_takes_its_netlist(self):
+        front = Path(self.scratch.name) / "front.spice"
+        front.write_text("* front cut\n")
+        template = Path(self.scratch.name) / "front_deck.sp"
+        template.write_text("front deck\n.include $ROOT/build/netlist/dubhe_tank_front.spice\n"
+                            ".param vt=0.6\n.tran 8p 100n\n")
+        with mock.patch.object(spice_run, "FRONT_NETLIST", front):
+            folder, _ = self.run_in("tune", 0.6, template=template)
+        deck = (folder / "run.sp").read_text()
+        self.assertIn("* front cut", deck)
+        self.assertNotIn("* top", deck)
+        self.assertNotIn(".include", deck)
+
+    def test_a_template_with_both_netlists_fails(self):
+        template = Path(self.scratch.name) / "both_deck.sp"
+        template.write_text("both deck\n.include $ROOT/netlist/dubhe_tank.spice\n"
+                            ".include $ROOT/build/netlist/dubhe_tank_front.spice\n.tran 8p 100n\n")
+        with self.assertRaises(spice_run.SimulationError):
+            self.run_in("tune", 0.6, template=template)
+        self.assertEqual(self.runs(), 0)
+
     def test_a_hanging_run_times_out(self):
         fake = Path(self.scratch.name) / "bin" / "ngspice"
         fake.write_text("#!/bin/sh\nsleep 5\n")

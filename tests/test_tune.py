@@ -37,6 +37,24 @@ class IntegrationTests(unittest.TestCase):
         self.assertEqual(lines.count(tune.DECK_TRAN), 1)
 
 
+class WholeDividerTests(unittest.TestCase):
+
+    def test_the_deck_holds_the_lines_that_the_whole_run_replaces(self):
+        lines = [line.strip() for line in
+                 (Path(__file__).resolve().parent.parent / "benches/tune_tran.sp").read_text().splitlines()]
+        for line in tune.WHOLE_EDITS:
+            self.assertEqual(lines.count(line), 1)
+
+    def test_the_pull_lowers_the_margin_in_either_direction(self):
+        frequencies = steps(2861.5, 2551.95)
+        margin, pull = tune.whole_divider_margin(frequencies, 2861.4 * MHZ)
+        self.assertAlmostEqual(pull, -0.1, places=6)
+        self.assertAlmostEqual(margin, 11.4, places=6)
+        margin, pull = tune.whole_divider_margin(frequencies, 2861.7 * MHZ)
+        self.assertAlmostEqual(pull, 0.2, places=6)
+        self.assertAlmostEqual(margin, 11.3, places=6)
+
+
 class EditLinesTests(unittest.TestCase):
 
     def test_a_line_is_replaced(self):
@@ -183,6 +201,22 @@ class CoverRunTests(unittest.TestCase):
         self.assertEqual({point for point in runs.asked if point[0] != 1},
                          {(other, volts) for other in (0, 2, 3) for volts in (0.1, 1.1)} |
                          {(0, volts) for volts in (0.35, 0.6, 0.85)})
+
+    def test_ends_alone_run_only_ends(self):
+        ends = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+        runs = FakeTransients(table_of(1, 2861.5, 2551.95))
+        code, results = tune.cover_runs(AC_RANGES, runs, steps=ends)
+        self.assertEqual(code, 1)
+        self.assertEqual(runs.asked, [(1, 0.1), (1, 1.1)])
+        self.assertEqual(len(results), 2)
+
+    def test_ends_alone_choose_a_better_code_without_its_middle(self):
+        ends = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+        table = {**table_of(1, 2856, 2545), **table_of(0, 2905, 2590)}
+        runs = FakeTransients(table)
+        code, _ = tune.cover_runs(AC_RANGES, runs, steps=ends)
+        self.assertEqual(code, 0)
+        self.assertEqual(runs.asked, [(1, 0.1), (1, 1.1), (0, 0.1), (0, 1.1)])
 
     def test_no_settled_code_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
+import tune  # noqa: E402
 import model_records  # noqa: E402
 import tank  # noqa: E402
 
@@ -67,18 +68,19 @@ def tuning_plot(spec, corners, path):
 
 
 def startup_plot(spec, path):
-    record, params, cover = model_run(spec, "tt")
-    data = measure.read_wrdata(spec / "model" / "tt" / f"tran_c{cover}_v0.6" / "tran.txt")
+    # The whole divider runs only at the covering code's top end
+    _, _, cover = model_run(spec, "tt")
+    data = measure.read_wrdata(spec / "tune" / "tt" / f"tran_c{cover}_v0.1_whole" / "tran.txt")
+    startup_ns = tune.run_figures(data, 1.2)["startup_ns"]
     t = measure.scale(data) * 1e9
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     axes.plot(t, measure.column(data, "gate"), linewidth=0.4, label="ind_gate")
     axes.plot(t, measure.column(data, "divided"), linewidth=0.8, label="div8")
-    run = next(run for run in record["points"] if run["code"] == cover and run["vtune"] == 0.6)
-    axes.axvline(2.0 + run["startup_ns"], color="0.4", linestyle="--", linewidth=0.8,
-                 label=f"90 % of the swing, {run['startup_ns']:.1f} ns after en")
+    axes.axvline(2.0 + startup_ns, color="0.4", linestyle="--", linewidth=0.8,
+                 label=f"90 % of the swing, {startup_ns:.1f} ns after en")
     axes.set_xlabel("time (ns), en rises at 2 ns")
     axes.set_ylabel("V")
-    axes.set_title(f"tt, code {cover}, vtune 0.6 V, extracted", fontsize=9)
+    axes.set_title(f"tt, code {cover}, vtune 0.1 V, extracted", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()

@@ -12,6 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = ROOT / "netlist" / "dubhe_tank.spice"
+FRONT_INCLUDE = "build/netlist/dubhe_tank_front.spice"
+FRONT_NETLIST = ROOT / FRONT_INCLUDE
 ERROR_MARKS = ("Error", "error:", "Fatal", "doAnalyses", "too small", "singular")
 
 # Finished runs that another bench of the same signoff run may take instead of simulating the same
@@ -74,15 +76,19 @@ def compose(template, params, title, edits=None):
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     body = (ROOT / template).read_text().splitlines()
 
-    # Drop the template's title and its own include of the top netlist, which is added below
-    body = [line for line in body[1:]
-            if not line.strip().lower().startswith(".include $root/netlist/")]
+    # Drop the template's title and its own include of the macro netlist, whose text is added below
+    body = edit_lines(body[1:], edits)
+    top = [line for line in body if line.strip().lower().startswith(".include $root/netlist/")]
+    front = [line for line in body if line.strip() == f".include $ROOT/{FRONT_INCLUDE}"]
+    if top and front:
+        raise SimulationError(f"{template} includes both the macro netlist and its front-end cut")
+    netlist = FRONT_NETLIST if front else TOP_NETLIST
+    body = [line for line in body if line not in top + front]
     body = [line.replace("$ROOT", str(ROOT)) for line in body]
-    body = edit_lines(body, edits)
     body = [override_params(line, params) for line in body]
     missing = [name for name in params if not any(_sets(line, name) for line in body)]
     param_lines = [f".param {name}={params[name]}" for name in missing]
-    parts = [title, header, cells, TOP_NETLIST.read_text(), *param_lines, *body]
+    parts = [title, header, cells, netlist.read_text(), *param_lines, *body]
     return "\n".join(parts) + "\n"
 
 

@@ -35,13 +35,24 @@ CLOSE_MHZ = 10.0
 DECK_METHOD = ".option method=gear reltol=1e-4 klu"
 DECK_TRAN = "tran 4p 100n 0 8p"
 
+# The deck cuts the divider after its front end, which carries the whole load on buf_out and halves
+# each run. The covering code's top end, where every corner and sample of the CI run of commit
+# c1d6c81 had its highest frequency and smallest buffer swing, runs once more with the whole
+# divider for the divide ratio and the buffer swing.
+WHOLE_EDITS = {
+    f".include $ROOT/{spice_run.FRONT_INCLUDE}": ".include $ROOT/netlist/dubhe_tank.spice",
+    "Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front":
+        "Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank",
+}
+
 
 def progress(message):
     print(f"tune: {message}", file=sys.stderr, flush=True)
 
 
-def run_figures(data, vddd):
-    """Figures of one enable transient; a figure that can't be trusted is left out."""
+def run_figures(data, vddd, whole=True):
+    """Figures of one enable transient; a figure that can't be trusted is left out. Without the
+    whole divider there is neither a buffer swing into it nor a divide ratio."""
     figures = {}
     t = measure.scale(data)
     try:
@@ -60,6 +71,8 @@ def run_figures(data, vddd):
         progress(f"no envelope constants: {problem}")
 
     # Buffer and divider over the settled cycles only
+    if not whole:
+        return figures
     try:
         figures["buf_vpp_mv"] = 1e3 * measure.settled_vpp(t, measure.column(data, "buf_out"),
                                                           oscillation)
@@ -84,15 +97,16 @@ def integration_edits(step_ps):
             DECK_TRAN: f"tran {min(step_ps, 4):g}p 100n 0 {step_ps:g}p"}
 
 
-def transient(code, volts, vddd, step_ps=None):
+def transient(code, volts, vddd, step_ps=None, whole=False):
     params = {"b0": code & 1, "b1": code >> 1, "vt": volts}
-    name = f"tran_c{code}_v{volts}" + ("" if step_ps is None else f"_trap{step_ps:g}ps")
+    name = (f"tran_c{code}_v{volts}" + ("" if step_ps is None else f"_trap{step_ps:g}ps")
+            + ("_whole" if whole else ""))
+    edits = dict(integration_edits(step_ps) or {}, **(WHOLE_EDITS if whole else {}))
     # The model bench runs the same decks; whichever bench runs a deck first in a signoff run
     # leaves it for the other
-    folder, _ = spice_run.run("benches/tune_tran.sp", params, name, shared=True,
-                              edits=integration_edits(step_ps))
-    figures = run_figures(measure.read_wrdata(folder / "tran.txt"), vddd)
-    progress(f"code {code}, vtune {volts} V: " + ", ".join(
+    folder, _ = spice_run.run("benches/tune_tran.sp", params, name, shared=True, edits=edits or None)
+    figures = run_figures(measure.read_wrdata(folder / "tran.txt"), vddd, whole)
+    progress(f"code {code}, vtune {volts} V{' with the whole divider' if whole else ''}: " + ", ".join(
         f"{name} {value:.4g}" for name, value in figures.items()))
     return figures
 
@@ -123,6 +137,13 @@ def step_shift(frequencies, end, halved_hz):
     if margin == 0:
         raise measure.MeasureError("a margin of 0 gives no ratio")
     return shift, abs(shift / margin)
+
+
+def whole_divider_margin(frequencies, whole_top_hz):
+    """Cover margin in MHz of runs with the divider's front end, less what the whole divider moves
+    the top end by, and that move in MHz."""
+    pull = (whole_top_hz - frequencies[0]) / 1e6
+    return tank.cover_margin_mhz(frequencies) - abs(pull), pull
 
 
 def best_code(ends):
@@ -167,18 +188,18 @@ def measured_shifts(ac_ranges, code, pair):
     return pair[0] / ac_ranges[code][0], pair[1] / ac_ranges[code][-1]
 
 
-def cover_runs(ac_ranges, run_points, halved_step_ps=None):
+def cover_runs(ac_ranges, run_points, halved_step_ps=None, steps=tank.VTUNE_STEPS):
     """Covering code, and the figures of every run made to find it, keyed by point.
 
     run_points runs (code, vtune) points, or (code, vtune, step_ps), side by side and returns
-    their figures keyed by point. The code that AC predicts best runs at all five steps. Its ends
+    their figures keyed by point. The code that AC predicts best runs at the tuning steps. Its ends
     give this corner's shift, and every other code predicted within CLOSE_MHZ of its margin, or
     above it, runs at both ends. Where the first code does not settle at both ends, every other
     code runs at both ends. The covering code is the best of the codes run. With halved_step_ps,
     the end that the prediction says sets the first code's margin is rerun at that step as well.
     """
     first = ranked(predicted_margins(ac_ranges))[0]
-    points = [(first, volts) for volts in tank.VTUNE_STEPS]
+    points = [(first, volts) for volts in steps]
     if halved_step_ps is not None:
         end = binding_end(shifted(ac_ranges[first], SHIFT_TOP, SHIFT_BOTTOM))
         points.append((first, tank.VTUNE_STEPS[end], halved_step_ps))
@@ -190,7 +211,7 @@ def cover_runs(ac_ranges, run_points, halved_step_ps=None):
         others = [code for code in sorted(ac_ranges) if code != first]
     else:
         margins = predicted_margins(ac_ranges, *measured_shifts(ac_ranges, first, ends[first]))
-        frequencies = [results[(first, volts)].get("f_mhz") for volts in tank.VTUNE_STEPS]
+        frequencies = [results[(first, volts)].get("f_mhz") for volts in steps]
         if None in frequencies:
             margin = tank.cover_margin_mhz(list(ends[first]))
         else:
@@ -205,8 +226,8 @@ def cover_runs(ac_ranges, run_points, halved_step_ps=None):
 
     # Fill in the middle steps where another code covers better
     code, _ = best_code(ends)
-    if code != first:
-        results.update(run_points([(code, volts) for volts in tank.VTUNE_STEPS[1:-1]]))
+    if code != first and len(steps) > 2:
+        results.update(run_points([(code, volts) for volts in steps[1:-1]]))
     return code, results
 
 
@@ -226,33 +247,52 @@ def main():
     progress("AC with the large-signal shift predicts margins " + ", ".join(
         f"code {code} {margins[code]:.1f} MHz" for code in sorted(margins)))
     halved = None if step_ps is None else step_ps / 2
-    try:
-        code, results = cover_runs(ac_ranges, lambda points: transients(points, vddd, step_ps),
-                                   halved)
-    except measure.MeasureError as problem:
-        progress(f"{problem}; no figures printed")
-        return
+
+    # A mismatch sample feeds only the cover and start-up rows, which read the tuning ends
+    steps = tank.VTUNE_STEPS
+    if os.environ.get("SIGNOFF_SEED"):
+        steps = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+        progress("a mismatch sample: the tuning ends alone")
+
+    # The whole divider runs at the top end of the code that AC predicts best, beside the search,
+    # and again at the covering code's top end where the search ends on another code
+    top = tank.VTUNE_STEPS[0]
+    with ThreadPoolExecutor(max_workers=1) as side:
+        first = ranked(margins)[0]
+        speculative = side.submit(transient, first, top, vddd, step_ps, True)
+        try:
+            code, results = cover_runs(ac_ranges, lambda points: transients(points, vddd, step_ps),
+                                       halved, steps)
+        except measure.MeasureError as problem:
+            progress(f"{problem}; no figures printed")
+            return
+        whole = speculative.result() if code == first else transient(code, top, vddd, step_ps, True)
     progress(f"code {code} covers best of the codes run")
 
-    chosen = {volts: results[(code, volts)] for volts in tank.VTUNE_STEPS}
+    chosen = {volts: results[(code, volts)] for volts in steps}
 
-    # Print each run's own figures, then the band margin once every run has a frequency
+    # Print each run's start-up and the whole divider's figures, then the band margin once every
+    # run has a frequency
     print(f"cover_code = {code}")
-    for volts in tank.VTUNE_STEPS:
-        for name in ("startup_ns", "buf_vpp_mv", "div_ratio"):
-            if name in chosen[volts]:
-                print(f"{name} = {chosen[volts][name]:.6g}")
-    if not all("f_mhz" in chosen[volts] for volts in tank.VTUNE_STEPS):
+    for volts in steps:
+        if "startup_ns" in chosen[volts]:
+            print(f"startup_ns = {chosen[volts]['startup_ns']:.6g}")
+    for name in ("buf_vpp_mv", "div_ratio"):
+        if name in whole:
+            print(f"{name} = {whole[name]:.6g}")
+    if not all("f_mhz" in chosen[volts] for volts in steps) or "f_mhz" not in whole:
         progress("no cover margin, because a run did not settle")
         return
-    frequencies = [chosen[volts]["f_mhz"] * 1e6 for volts in tank.VTUNE_STEPS]
-    print(f"cover_margin_mhz = {tank.cover_margin_mhz(frequencies):.3f}")
+    frequencies = [chosen[volts]["f_mhz"] * 1e6 for volts in steps]
+    margin, pull = whole_divider_margin(frequencies, whole["f_mhz"] * 1e6)
+    print(f"divider_pull_mhz = {pull:.3f}")
+    print(f"cover_margin_mhz = {margin:.3f}")
 
     # With a trapezoidal step, the end that sets the margin also runs at half the step
     if step_ps is None:
         return
     end = binding_end(frequencies)
-    check = (code, tank.VTUNE_STEPS[end], halved)
+    check = (code, steps[end], halved)
     if check not in results:
         results.update(transients([check], vddd, step_ps))
     halved_f = results[check].get("f_mhz")

@@ -54,6 +54,8 @@ The first cut fed the drain through 22 ohm with 0.94 pF to vss, about 60 ohm at 
 
 The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench therefore predicts each code's margin from the AC resonances times the large-signal shift at each tuning end (0.970 at 0.1 V and 0.963 at 1.1 V, the middle of 0.964 to 0.977 and 0.958 to 0.969 seen over every code at the five corners on commit 610647c), runs the best code at all five steps, and then runs the ends of every other code that the shift measured on that code puts within 10 MHz of its margin. It takes the code with the largest transient margin among those, as a production trim would. Running every code at both ends, as the bench did before, took eight transients a corner where this takes five to seven.
 
+These transients run the macro with its divider cut after the front end (`tools/front_netlist.py`, the coupling capacitors, the self-biased input and offset stages and the two inverters after them). That front end carries the whole load on buf_out. The stages after it switch rail to rail on vddd and reach buf_out only back through it, and they took more than half of each run's CPU time. The covering code's top end runs once more with the whole divider. There every corner and mismatch sample of the CI run of commit c1d6c81 had its highest frequency and its smallest buffer swing, so that run gives the divide ratio and the buffer swing. Its frequency less the cut's at the same point is printed as divider_pull_mhz (-0.085 MHz at tt, code 1, vtune 0.1 V, where the whole run took 272.7 CPU-s and the cut 135.1), and the cover margin is the cut's margin less the size of that pull. At a mismatch sample, where only the cover and start-up rows read the bench, the covering code runs at its tuning ends alone.
+
 ### Negative resistance at low supply, hot, with slow passives
 
 With M1's body on vss the worst sign-off corner left the negres ratio 1.2 % above 2 (2.024 at ss_hot), and no corner paired tt or ff transistors with slow passives at 1.08 V and 85 C. There the ratio was 1.987 (tt) and 1.995 (ff), code 3 at vtune 0.1 V, with iref exactly 50 uA and the divider powered. The zin bench had sunk about 1 % more than 50 uA through a 1 MOhm resistor beside its iref source and had left vddd at 0 V, both kinder than the macro's use. The bench now sinks exactly 50 uA, powers vddd, loads clk_out with 50 fF and div8 with 20 fF, and `signoff/low_supply_hot.toml` runs it at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives.
