@@ -3,6 +3,7 @@ tools/spice_run.py that carry them into a deck."""
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
@@ -45,14 +46,22 @@ class WholeDividerTests(unittest.TestCase):
         for line in tune.WHOLE_EDITS:
             self.assertEqual(lines.count(line), 1)
 
-    def test_the_pull_lowers_the_margin_in_either_direction(self):
-        frequencies = steps(2861.5, 2551.95)
-        margin, pull = tune.whole_divider_margin(frequencies, 2861.4 * MHZ)
-        self.assertAlmostEqual(pull, -0.1, places=6)
-        self.assertAlmostEqual(margin, 11.4, places=6)
-        margin, pull = tune.whole_divider_margin(frequencies, 2861.7 * MHZ)
-        self.assertAlmostEqual(pull, 0.2, places=6)
-        self.assertAlmostEqual(margin, 11.3, places=6)
+    def test_the_ends_run_the_whole_divider_and_the_middle_the_cut(self):
+        seen = {}
+
+        def fake_run(template, params, name, shared=False, edits=None):
+            seen[params["vt"]] = edits or {}
+            raise spice_run.SimulationError("stopped after the deck was composed")
+
+        with mock.patch.object(tune.spice_run, "run", fake_run):
+            for volts in tank.VTUNE_STEPS:
+                with self.assertRaises(spice_run.SimulationError):
+                    tune.transient(1, volts, 1.2, step_ps=3.0)
+        for volts in tank.VTUNE_STEPS:
+            whole = volts in (0.1, 1.1)
+            for line, replacement in tune.WHOLE_EDITS.items():
+                self.assertEqual(seen[volts].get(line), replacement if whole else None)
+            self.assertIn(tune.DECK_METHOD, seen[volts])
 
 
 class EditLinesTests(unittest.TestCase):

@@ -68,9 +68,9 @@ def tuning_plot(spec, corners, path):
 
 
 def startup_plot(spec, path):
-    # The whole divider runs only at the covering code's top end
+    # The whole divider runs at the tuning ends only
     _, _, cover = model_run(spec, "tt")
-    data = measure.read_wrdata(spec / "tune" / "tt" / f"tran_c{cover}_v0.1_whole" / "tran.txt")
+    data = measure.read_wrdata(spec / "tune" / "tt" / f"tran_c{cover}_v0.1" / "tran.txt")
     startup_ns = tune.run_figures(data, 1.2)["startup_ns"]
     t = measure.scale(data) * 1e9
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)

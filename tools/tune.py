@@ -36,9 +36,9 @@ DECK_METHOD = ".option method=gear reltol=1e-4 klu"
 DECK_TRAN = "tran 4p 100n 0 8p"
 
 # The deck cuts the divider after its front end, which carries the whole load on buf_out and halves
-# each run. The covering code's top end, where every corner and sample of the CI run of commit
-# c1d6c81 had its highest frequency and smallest buffer swing, runs once more with the whole
-# divider for the divide ratio and the buffer swing.
+# a run. The tuning ends, which set the cover margin, the start-up, the buffer swing and the divide
+# ratio, run the whole divider; the middle steps run the cut.
+ENDS = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
 WHOLE_EDITS = {
     f".include $ROOT/{spice_run.FRONT_INCLUDE}": ".include $ROOT/netlist/dubhe_tank.spice",
     "Xdut vdd vddd 0 iref en band0 band1 vtune ind_gate ind_tune clk_out div8 dubhe_tank_front":
@@ -97,16 +97,16 @@ def integration_edits(step_ps):
             DECK_TRAN: f"tran {min(step_ps, 4):g}p 100n 0 {step_ps:g}p"}
 
 
-def transient(code, volts, vddd, step_ps=None, whole=False):
+def transient(code, volts, vddd, step_ps=None):
     params = {"b0": code & 1, "b1": code >> 1, "vt": volts}
-    name = (f"tran_c{code}_v{volts}" + ("" if step_ps is None else f"_trap{step_ps:g}ps")
-            + ("_whole" if whole else ""))
+    name = f"tran_c{code}_v{volts}" + ("" if step_ps is None else f"_trap{step_ps:g}ps")
+    whole = volts in ENDS
     edits = dict(integration_edits(step_ps) or {}, **(WHOLE_EDITS if whole else {}))
     # The model bench runs the same decks; whichever bench runs a deck first in a signoff run
     # leaves it for the other
     folder, _ = spice_run.run("benches/tune_tran.sp", params, name, shared=True, edits=edits or None)
     figures = run_figures(measure.read_wrdata(folder / "tran.txt"), vddd, whole)
-    progress(f"code {code}, vtune {volts} V{' with the whole divider' if whole else ''}: " + ", ".join(
+    progress(f"code {code}, vtune {volts} V{'' if whole else ', divider cut'}: " + ", ".join(
         f"{name} {value:.4g}" for name, value in figures.items()))
     return figures
 
@@ -137,13 +137,6 @@ def step_shift(frequencies, end, halved_hz):
     if margin == 0:
         raise measure.MeasureError("a margin of 0 gives no ratio")
     return shift, abs(shift / margin)
-
-
-def whole_divider_margin(frequencies, whole_top_hz):
-    """Cover margin in MHz of runs with the divider's front end, less what the whole divider moves
-    the top end by, and that move in MHz."""
-    pull = (whole_top_hz - frequencies[0]) / 1e6
-    return tank.cover_margin_mhz(frequencies) - abs(pull), pull
 
 
 def best_code(ends):
@@ -251,42 +244,30 @@ def main():
     # A mismatch sample feeds only the cover and start-up rows, which read the tuning ends
     steps = tank.VTUNE_STEPS
     if os.environ.get("SIGNOFF_SEED"):
-        steps = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
+        steps = ENDS
         progress("a mismatch sample: the tuning ends alone")
 
-    # The whole divider runs at the top end of the code that AC predicts best, beside the search,
-    # and again at the covering code's top end where the search ends on another code
-    top = tank.VTUNE_STEPS[0]
-    with ThreadPoolExecutor(max_workers=1) as side:
-        first = ranked(margins)[0]
-        speculative = side.submit(transient, first, top, vddd, step_ps, True)
-        try:
-            code, results = cover_runs(ac_ranges, lambda points: transients(points, vddd, step_ps),
-                                       halved, steps)
-        except measure.MeasureError as problem:
-            progress(f"{problem}; no figures printed")
-            return
-        whole = speculative.result() if code == first else transient(code, top, vddd, step_ps, True)
+    try:
+        code, results = cover_runs(ac_ranges, lambda points: transients(points, vddd, step_ps),
+                                   halved, steps)
+    except measure.MeasureError as problem:
+        progress(f"{problem}; no figures printed")
+        return
     progress(f"code {code} covers best of the codes run")
 
     chosen = {volts: results[(code, volts)] for volts in steps}
 
-    # Print each run's start-up and the whole divider's figures, then the band margin once every
-    # run has a frequency
+    # Print each run's own figures, then the band margin once every run has a frequency
     print(f"cover_code = {code}")
     for volts in steps:
-        if "startup_ns" in chosen[volts]:
-            print(f"startup_ns = {chosen[volts]['startup_ns']:.6g}")
-    for name in ("buf_vpp_mv", "div_ratio"):
-        if name in whole:
-            print(f"{name} = {whole[name]:.6g}")
-    if not all("f_mhz" in chosen[volts] for volts in steps) or "f_mhz" not in whole:
+        for name in ("startup_ns", "buf_vpp_mv", "div_ratio"):
+            if name in chosen[volts]:
+                print(f"{name} = {chosen[volts][name]:.6g}")
+    if not all("f_mhz" in chosen[volts] for volts in steps):
         progress("no cover margin, because a run did not settle")
         return
     frequencies = [chosen[volts]["f_mhz"] * 1e6 for volts in steps]
-    margin, pull = whole_divider_margin(frequencies, whole["f_mhz"] * 1e6)
-    print(f"divider_pull_mhz = {pull:.3f}")
-    print(f"cover_margin_mhz = {margin:.3f}")
+    print(f"cover_margin_mhz = {tank.cover_margin_mhz(frequencies):.3f}")
 
     # With a trapezoidal step, the end that sets the margin also runs at half the step
     if step_ps is None:

@@ -25,7 +25,7 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-Every figure, unless its row names its run, is from the sign-off runs in `.ci/run` on a clean clone of commit c1d6c81 on 2026-12-27 (its check lines are copied in doc/ci_run.md). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+Every figure, unless its row names its run, is from the sign-off runs in `.ci/run` on a clean clone of commit c1d6c81 on 2026-12-27 (its check lines are copied in doc/ci_run.md). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. The benches that judge the tank (the middle tuning steps of tune and model, vtune_ramp, vtune_step, push, current, stress and pnoise's transients) cut the divider after its front end, which is taken from its schematic (`make netlist`). The tuning ends of tune and model, the system bench and the divider's own benches hold the whole drawn divider. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ You need the sign-off tool `signoff`, which judges the design; only its verdict 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the counter's d_cosim model, the layouts and their merged extractions |
+| `make` | builds the counter's d_cosim model, the layouts, their merged extractions and the macro netlist with the divider cut after its front end |
 | `make layout` | runs every `layout/CELL.tcl` in Magic and adds the resistor layers that Magic leaves out (`build/layout/CELL.gds`) |
 | `make extract` | signoff's extraction of each drawn block, with identical parallel fingers merged (`build/extracted/CELL.merged.spice`) |
 | `make main` | the whole circuit at tt from en, with the counter in d_cosim; prints the frequency, the count, the count error and the start-up time |

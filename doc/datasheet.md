@@ -19,7 +19,7 @@ The five corners are tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -20 C)
 
 ## Tuning
 
-The tune bench predicts each band code's margin from the zin sweeps, scaled by the large-signal shift at each tuning end, and runs the best code at five vtune steps from en. The shift measured on that code then predicts the others, and every code that comes within 10 MHz of its margin runs at both tuning ends too. The covering code is the one with the largest transient margin. The frequencies are settled transient values, 3.5 to 5 % below the AC values of the zin bench. On the earlier runs of every code at the five corners, the three mismatch samples and cold_bcs (commits 610647c and 06dedd3) this choice gives the code that running every code gave, and in the CI run no other code came within 10 MHz. The five corners integrate with gear at steps of at most 8 ps. Gear reads a little low: at ss transistors, bcs passives, -20 C and 1.32 V the bottom of code 3 read 2588.03 MHz with gear at 8 ps against 2589.46 MHz with the trapezoidal rule at 3 ps and 2589.67 MHz at 1.5 ps (one deck of the cold_bcs run on commit 610647c, rerun by hand). The two cold_bcs rows, where slow cold transistors and fast passives put the band highest, integrate with the trapezoidal rule at 3 ps. Halving the step at the end that sets the margin, the bottom of code 3 at both, moved the margin by -0.224 MHz (1.08 V) and -0.204 MHz (1.32 V), under 2 % of it.
+The tune bench predicts each band code's margin from the zin sweeps, scaled by the large-signal shift at each tuning end, and runs the best code at five vtune steps from en. The shift measured on that code then predicts the others, and every code that comes within 10 MHz of its margin runs at both tuning ends too. The covering code is the one with the largest transient margin. The tuning ends run the whole macro. The middle steps cut the divider after its front end, which carries the whole load on buf_out and moved the frequency by less than 1 MHz. The frequencies are settled transient values, 3.5 to 5 % below the AC values of the zin bench. On the earlier runs of every code at the five corners, the three mismatch samples and cold_bcs (commits 610647c and 06dedd3) this choice gives the code that running every code gave, and in the CI run no other code came within 10 MHz. The five corners integrate with gear at steps of at most 8 ps. Gear reads a little low: at ss transistors, bcs passives, -20 C and 1.32 V the bottom of code 3 read 2588.03 MHz with gear at 8 ps against 2589.46 MHz with the trapezoidal rule at 3 ps and 2589.67 MHz at 1.5 ps (one deck of the cold_bcs run on commit 610647c, rerun by hand). The two cold_bcs rows, where slow cold transistors and fast passives put the band highest, integrate with the trapezoidal rule at 3 ps. Halving the step at the end that sets the margin, the bottom of code 3 at both, moved the margin by -0.224 MHz (1.08 V) and -0.204 MHz (1.32 V), under 2 % of it.
 
 | Corner | Covering code | Margin to 2.60 and 2.85 GHz | f at vtune 0.1 / 1.1 V, covering code |
 |---|---|---|---|

@@ -20,7 +20,7 @@ The settled gate swing is AMP_VPP + AMP_SLOPE (v - 0.6) + AMP_CODE n. After en r
 The model bench (`tools/model.py`, signoff bench `model`) runs at every corner on the extracted leaf blocks:
 
 1. the zin sweeps of every code at vtune 0.1, 0.35, 0.6, 0.85 and 1.1 V, for the AC resonances;
-2. the tune transients (the deck of the tune bench, 100 ns from en) that the tune bench runs to find the covering code, which are the covering code at the five steps and the ends of any code predicted near it (see the datasheet's tuning section);
+2. the tune transients (the deck of the tune bench, 100 ns from en, with the divider cut after its front end) that the tune bench runs to find the covering code, which are the covering code at the five steps and the ends of any code predicted near it (see the datasheet's tuning section);
 3. the tune transients of one other code at the five steps, the code that the AC resonances, scaled by the large-signal shift measured at the covering code's ends, put nearest to covering;
 4. the vtune_bw deck, for the pole at both tuning ends (the mean of the lightest and heaviest code at each end).
 
@@ -43,7 +43,7 @@ The frequency of the covering code is a true prediction, because none of its run
 
 A tank parameter with no netlist counterpart has no bound: C_GATE_UNIT and C_TUNE_UNIT are the bank units' effective capacitance, smaller than their cap_cmim because the off switch sits in series. A fixed tune-side capacitance was dropped from the first form of the fit, because it could not be told apart from C_VAR_LOW through cb and the fit left it anywhere.
 
-The module's default parameters are the tt fit of the present model bench on the record `tests/cases/model_runs_tt.json`: the tt runs of `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), with the zin sweeps of the same run, keeping the ten transients that the bench now runs (codes 1 and 0 at the five steps; `tests/cases/model_record.py` replays the bench's choice on the stored runs and wrote the file). That fit gives freq_error_pct 0.169, fit_error_pct 0.0759, amp_error_pct 1.380 and start-up 36.8 ns against 37.48 ns. The fitted capacitances are not unique (C_GATE_F 1.77 pF here against 1.23 pF from the transients of the other three codes), while the frequencies they give agree within the errors above.
+The module's default parameters are the tt fit of the present model bench on the record `tests/cases/model_runs_tt.json`: the tt runs of `signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on the working tree that became the commit which enlarged the gate-side band units (XG0 5.1 um, XG1 7.25 um), with the zin sweeps of the same run, keeping the ten transients that the bench now runs (codes 1 and 0 at the five steps; `tests/cases/model_record.py` replays the bench's choice on the stored runs and wrote the file). That fit gives freq_error_pct 0.169, fit_error_pct 0.0759, amp_error_pct 1.380 and start-up 36.8 ns against 37.48 ns. The fitted capacitances are not unique (C_GATE_F 1.77 pF here against 1.23 pF from the transients of the other three codes), while the frequencies they give agree within the errors above. The record's transients ran the whole divider. With the divider cut after its front end, as the bench now runs, the tt fit gave freq_error_pct 0.1702 and start-up 36.79 ns against 37.39 ns (`signoff sim signoff/dubhe_tank.toml tune model --corner tt --samples 0` on commit a8fed26), so the defaults were kept.
 
 ## Records on the model
 

@@ -54,7 +54,7 @@ The first cut fed the drain through 22 ohm with 0.94 pF to vss, about 60 ohm at 
 
 The settled transient runs 3 to 5 % below the frequency where the AC imaginary parts cancel, because the varactor and Cgs average their capacitance over the swing. A tune bench that chose its code from the AC sweep missed the band at tt by 80.7 MHz. The tune bench therefore predicts each code's margin from the AC resonances times the large-signal shift at each tuning end (0.970 at 0.1 V and 0.963 at 1.1 V, the middle of 0.964 to 0.977 and 0.958 to 0.969 seen over every code at the five corners on commit 610647c), runs the best code at all five steps, and then runs the ends of every other code that the shift measured on that code puts within 10 MHz of its margin. It takes the code with the largest transient margin among those, as a production trim would. Running every code at both ends, as the bench did before, took eight transients a corner where this takes five to seven.
 
-These transients run the macro with its divider cut after the front end (`tools/front_netlist.py`, the coupling capacitors, the self-biased input and offset stages and the two inverters after them). That front end carries the whole load on buf_out. The stages after it switch rail to rail on vddd and reach buf_out only back through it, and they took more than half of each run's CPU time. The covering code's top end runs once more with the whole divider. There every corner and mismatch sample of the CI run of commit c1d6c81 had its highest frequency and its smallest buffer swing, so that run gives the divide ratio and the buffer swing. Its frequency less the cut's at the same point is printed as divider_pull_mhz (-0.085 MHz at tt, code 1, vtune 0.1 V, where the whole run took 272.7 CPU-s and the cut 135.1), and the cover margin is the cut's margin less the size of that pull. At a mismatch sample, where only the cover and start-up rows read the bench, the covering code runs at its tuning ends alone.
+The middle steps run the macro with its divider cut after the front end (`tools/front_netlist.py`: the coupling capacitors, the self-biased input and offset stages and the two inverters after them). That front end carries the whole load on buf_out. The stages after it switch rail to rail on vddd and reach buf_out only back through it, and they took more than half of each run's CPU time (270.5 against 135.1 CPU-s at tt, code 1, vtune 0.1 V). The tuning ends, which set the cover margin and the start-up and where the buffer swing is smallest (vtune 0.1 V at every corner and sample of the CI run of commit c1d6c81), run the whole macro. The cut moved the frequency by -0.08 to +0.90 MHz against the whole macro at the ends of the covering code at the five corners (CI runs of commits c1d6c81 and a8fed26, the cut at every step in the second), far less than the 10 to 30 MHz between neighbouring steps, so the middle steps still show that the frequency falls at every step. At a mismatch sample, where only the cover and start-up rows read the bench, the covering code runs at its tuning ends alone.
 
 ### Negative resistance at low supply, hot, with slow passives
 

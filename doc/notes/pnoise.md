@@ -8,7 +8,7 @@ You run it at one corner with `signoff sim CONFIG pnoise --corner tt`. It takes 
 
 1. `benches/pnoise_rcheck.sp` runs `.noise` on one rppd and one rhigh resistor with the far end open. Each density must lie within 0.8 to 1.25 times 4kTR, or the bench stops with no figures, because a resistor without noise would make every later density read low.
 2. `benches/zin.sp` gives the AC oscillation frequency of every band code at the five vtune steps. The code is the one whose range holds 2.75 GHz with the largest band margin.
-3. `benches/pnoise_ac.sp` is run at interpolated tuning voltages until the AC frequency lies within 5 MHz of the aim. A transient (`benches/pnoise_tran.sp`) at that point gives the settled frequency. The transient runs about 4% below the AC frequency, so the aim and the code are scaled by the measured shift and the search is repeated until the transient lands within 10 MHz of 2.75 GHz.
+3. `benches/pnoise_ac.sp` is run at interpolated tuning voltages until the AC frequency lies within 5 MHz of the aim. A transient (`benches/pnoise_tran.sp`, the macro with its divider cut after the front end) at that point gives the settled frequency. The transient runs about 4% below the AC frequency, so the aim and the code are scaled by the measured shift and the search is repeated until the transient lands within 10 MHz of 2.75 GHz.
 4. The loaded Q is f0 / (2 Re Zt) times the slope of Im(Za + Zt) against frequency at the AC oscillation point. Re Zt holds the inductor, varactor and bank losses.
 5. The tank power Ps is the mean square of the inductor current over the settled window, less its mean, times Re Zt.
 6. `benches/pnoise_noise.sp` gives the open-circuit noise density of the active side (S_a, at the gate with the tank removed) and of the tank side (S_t) at the AC f0. The noise factor is F = (S_a + S_t) / S_t. S_t must be within 0.8 to 1.25 times 4kT Re Zt.

@@ -32,6 +32,42 @@ The spec check ran 7948 s, and with cold_bcs beside it used 62124 CPU-s of ngspi
 
 The largest items are the vtune ramp and step benches (every corner, as finding B of the design review requires; one transient of 1350 ns and two of 352 ns a corner), the tune and model transients, and the whole-circuit system bench (the specification's test-mode row at every corner). The 30-minute aim on 8 cores is 14,400 CPU-s, about a fifth of this run's 72,726 on this machine or a third of it on the judging machine, so no change of order reaches it.
 
+## Failure: the CI of commit 34b2261 over 7200 s, and the divider cut from the tank benches
+
+The CI of commit 34b2261 did not finish inside 7200 s on the judging machine. Its spec check of `signoff/dubhe_tank.toml` alone took 7089 s, and the planted faults came after it. The same spec check took about 7450 s here (7948 s with cold_bcs beside it), so that machine runs ngspice at about the speed of this session's machine and not 1.6 times faster, as this note had estimated from the CI run of commit abebf15. At 72,726 CPU-s the whole run needed about 9,600 s there.
+
+Cause, read from the CPU times of the CI run of commit c1d6c81 (the table above) and from single decks of it rerun alone:
+
+- The drawn divider holds 82 of the 128 transistors of a macro transient. In the first 30 ns of the vtune_ramp deck at tt, ngspice took 18.6 s with it and 7.8 s with the divider removed, over the same 3800 time points, so the divider's devices took 58 % of the time. Every transient bench ran it, though only tune's divide ratio and buffer swing, the system bench and the divider's own benches judge it.
+- The system deck holds XSPICE devices (the bridges and the counter in d_cosim), for which ngspice lowers trtol from 7 to 1 for the whole circuit. Its steps averaged 2.17 ps, against 4.8 ps in the ramp deck at the same tolerance.
+
+Fix, which changes no row and no limit:
+
+- The benches that judge the tank run the macro with its divider cut after the front end. `tools/front_netlist.py` writes `build/netlist/dubhe_tank_front.spice` from the macro netlist and the divider's schematic (the two coupling capacitors, the self-biased input and offset stages and the two inverters after them). That front end carries the whole load on buf_out. The stages after it switch rail to rail on vddd and reach buf_out only back through it. vtune_ramp, vtune_step, push, current, stress, pnoise's transients and the middle tuning steps of tune and model use it.
+- The tuning ends of tune and model, which set the cover margin, the start-up, the buffer swing and the divide ratio, run the whole macro.
+- At a mismatch sample tune runs the covering code at its tuning ends alone, because only the cover and start-up rows read it there.
+- The system deck sets `xtrtol=7`, which keeps the analog default.
+- hold_to_vss, which patches the macro netlist, rebuilds the cut (`make netlist`).
+
+Each bench at tt, with the whole divider (CI run of commit c1d6c81) and with the cut (`signoff sim signoff/dubhe_tank.toml BENCH --corner tt --samples 0` on commit a8fed26):
+
+| Bench | Figure | Whole divider | Cut | CPU-s, whole and cut |
+|---|---|---|---|---|
+| tune | f of the covering code at vtune 0.1 and 1.1 V, MHz | 2889.201, 2566.688 | 2889.286, 2566.604 | 270.5 and 135.1 a transient |
+| tune | start-up, worst of five steps, ns | 37.48 | 37.39 | |
+| model | freq_error_pct | 0.169 | 0.1702 | |
+| vtune_ramp | swing ratio, recovery | 0.9886, 0 ns | 0.9894, 0 ns | 2334 and about 960 |
+| vtune_step | swing ratio, recovery | 0.9824, 6.546 ns | 0.9854, 6.353 ns | 1218 and about 530 |
+| push | pushing, MHz/V | 10.256 | 10.279 | 548 and about 280 |
+| stress | peak, V | 1.3450 | 1.3402 | 429 and about 220 |
+| pnoise | phase noise at 1 MHz, dBc/Hz | -110.576 | -110.581 | |
+| current | supply current, mA (nominal, reltol 1e-3) | 5.2333 | 5.2394 | 111 and about 56 |
+| system | count error, carrier | 0.4323, 2.8142 GHz (trtol 1) | 0.2960, 2.8074 GHz (trtol 7) | 1334 and 626 |
+
+The CPU times of the cut are the wall times of runs that shared the 8 cores with at most eight others, except tune's (its own record). The whole-divider current figure comes from the same deck run by hand with the macro netlist. The whole CI of commit a8fed26 cut the divider at every tuning step of tune and model, and ran the whole macro once more at the covering code's top end. Against the whole macro of the CI run of commit c1d6c81, the cut moved the covering code's frequency at vtune 0.1 V by +0.09 to +0.32 MHz and at 1.1 V by -0.08 to +0.90 MHz over the five corners. The tuning ends, where the cover margin is read, therefore run the whole macro, and the middle steps, which only show that the frequency falls at every step and feed the model, run the cut.
+
+Tried and not kept: the model bench's other code at three tuning steps (0.1, 0.6 and 1.1 V) in place of five, with the shift taken as linear in vtune between them. Replayed on the model runs of the CI run of commit c1d6c81, freq_error_pct rose from 0.153 to 0.228 % to 0.217 to 0.648 %, because the large-signal shift of every code dips at 0.6 V and rises again at 0.85 V.
+
 ## Failure: the CI of commit 8e86b04 over 7200 s, and fewer tune transients
 
 The CI of commit 8e86b04 did not finish inside 7200 s on the judging machine. It added `signoff/cold_bcs.toml` (14 trapezoidal transients) to the benches of the CI of commit abebf15, which had passed with 53 s to spare, and its log showed nothing past the tests because `.ci/run` printed the sign-off logs only at the end.
