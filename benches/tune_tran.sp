@@ -1,5 +1,6 @@
-tune_tran: one enable transient of the oscillator, its buffer and the divider input
-* The divider is cut after its front end, which carries its whole load on buf_out
+tune_tran: one enable transient of the macro
+* The divider is cut after its front end, which carries its whole load on buf_out; tune puts the
+* whole macro back at the tuning ends
 .include $ROOT/build/netlist/dubhe_tank_front.spice
 .param b0=0 b1=0 vt=0.6
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit c1d6c81 on 2026-12-27, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added five cases, and a review of the first cut added findings A to G. The tables keep every finding with the run that shows it today. Runs named ``signoff run`` are the whole sign-off of ``signoff/dubhe_tank.toml`` in ``.ci/run`` (the CI run of commit 85dcedb on 2026-12-27, whose check lines are copied in doc/ci_run.md), with the six leaf blocks drawn and extracted and every MOS on the tank in the kit's RF mode; the inductor and the wiring between blocks are lumped estimates.
 
 Findings of the first review
 ----------------------------
@@ -32,7 +32,7 @@ Findings of the first review
      - en pulled vgate low, so start-up waited for the bias RC and took 100 to 175 ns.
      - blocker
      - en switches only the core and buffer tails. vgate, the replica and the varactor bias stay settled.
-     - tune startup_ns at every corner (at most 42.7 ns, at ss_hot). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (0.33 MHz worst, ss_cold).
+     - tune startup_ns at every corner (at most 42.7 ns, at ff_hot_wcs). The system bench measures f in four slices of the counting window, and the project row count_window_drift holds their spread below 25 MHz (0.40 MHz worst, ss_cold).
      - fixed
    * - 4
      - Benches could pass a circuit that never oscillated.
@@ -194,7 +194,7 @@ Review of the first cut
      - A vtune step dragged the tank's DC node through cb and stopped the oscillator for microseconds.
      - blocker
      - A 5 kOhm hold resistor from ind_tune to vgate, with vgate held by a 2.4 pF capacitor, returns the node in tens of nanoseconds.
-     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least 0.925 (ramp, ss_hot) and 0.975 (steps, ss_cold) of the settled swing, recovery 0 ns (ramp, every corner) and 8.0 ns (steps, ss_cold) at most.
+     - vtune_ramp (0.1 to 1.1 V and back at 2 V/us) and vtune_step (0.2 V, 1 ns edges, both tuning ends) at every corner: swing at least 0.924 (ramp, ss_hot) and 0.974 (steps, ss_cold) of the settled swing, recovery 0 ns (ramp, every corner) and 8.0 ns (steps, ss_cold) at most.
      - fixed
    * - C
      - The drawn core and the inductor's ports add capacitance at ind_gate and ind_tune that 40 fF estimates did not cover.
@@ -212,17 +212,17 @@ Review of the first cut
      - The 6 mA supply row had no statistical margin.
      - major
      - The tail mirror's reference diode is 8 um by 1 um (four times the area), and the buffer runs at 0.35 mA.
-     - current with 30 fixed-seed samples at tt: mean plus three sigma 5.400 mA (row supply_current_3sigma).
+     - current with 30 fixed-seed samples at tt: mean plus three sigma 5.401 mA (row supply_current_3sigma).
      - fixed
    * - F
      - The push bench shared one vtune node between its two oscillators, and one supply point lay outside the range.
      - minor
      - Each oscillator has its own tuning source, and the second supply point lies 50 mV inside the range.
-     - push at every corner: 0.3 to 15.9 MHz/V (band code 1, vtune 0.6 V).
+     - push at every corner: 0.4 to 16.2 MHz/V (band code 1, vtune 0.6 V).
      - fixed
    * - G
      - The README's run times came from no committed log.
      - minor
      - The README names the CI run and log that printed each time.
-     - The CI run of commit c1d6c81: its log's lines ``ci: finished in 10039 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
+     - The CI run of commit 85dcedb: its log's lines ``ci: finished in 5666 s`` and each check's seconds, copied in doc/ci_run.md and quoted in the README.
      - fixed

@@ -25,7 +25,7 @@ Every MOS on the tank (M1, the core tail, the varactor units and the band switch
 
 ## Results
 
-Every figure, unless its row names its run, is from the sign-off runs in `.ci/run` on a clean clone of commit c1d6c81 on 2026-12-27 (its check lines are copied in doc/ci_run.md). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. The benches that judge the tank (the middle tuning steps of tune and model, vtune_ramp, vtune_step, push, current, stress and pnoise's transients) cut the divider after its front end, which is taken from its schematic (`make netlist`). The tuning ends of tune and model, the system bench and the divider's own benches hold the whole drawn divider. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
+Every figure, unless its row names its run, is from the sign-off runs in `.ci/run` on a clean clone of commit 85dcedb on 2026-12-27 (its check lines are copied in doc/ci_run.md). The column From says what was simulated. Extracted means the six leaf blocks extracted from their layouts (capacitance only), with every MOS on the tank in the kit's RF mode, and the inductor and the wiring between blocks as the lumped estimates of `netlist/dubhe_tank.spice`. The benches that judge the tank (the middle tuning steps of tune and model, vtune_ramp, vtune_step, push, current, stress and pnoise's transients) cut the divider after its front end, which is taken from its schematic (`make netlist`). The tuning ends of tune and model, the system bench and the divider's own benches hold the whole drawn divider. Model means the real-number model, fitted in the same run, and the counter's rows run on its RTL or its routed layout. The worst value over the corners is given with its corner.
 
 | Row | Limit | Worst | Corner | Bench | From |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure, unless its row names its run, is from the sign-off runs in `.ci/ru
 | Same, 3 mismatch samples (project) | at least 0 MHz | 8.1 MHz | ff_hot_wcs | tune | extracted |
 | Same, ss transistors with bcs passives at -20 C, 1.08 V and 1.32 V, trapezoidal rule at 3 ps (project, `signoff/cold_bcs.toml`) | at least 0 MHz | 10.5 MHz (14.5 MHz at 1.08 V) | ss, bcs, -20 C, 1.32 V | tune | extracted |
 | Shift of that margin when its end is rerun at 1.5 ps, over the margin (project) | at most 0.1 | 0.019 (-0.204 MHz) | ss, bcs, -20 C, 1.32 V | tune | extracted |
-| Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ss_hot | tune | extracted |
+| Start-up from en, both tuning ends | at most 100 ns | 42.7 ns | ff_hot_wcs | tune | extracted |
 | Negative resistance over tank loss, every code and vtune | at least 2 | 2.357 | ss_hot | zin | extracted |
 | Same, 8 mismatch samples | at least 2 | 2.566 | tt | zin | extracted |
 | Same, at 1.08 V and 85 C for tt, ss and ff transistors, each with typical, wcs and bcs passives (project, `signoff/low_supply_hot.toml`) | at least 2 | 2.324 | tt, wcs passives | zin | extracted |
@@ -45,10 +45,10 @@ Every figure, unless its row names its run, is from the sign-off runs in `.ci/ru
 | Divide ratio | 7.99 to 8.01 | 7.9998 | ss_cold | tune | extracted |
 | Self-biased inverter settling (the drawn divider; signoff marks the row schematic, because the deck also holds the schematic stages of the loop rows) | at most 100 ns | 17.0 ns | ss_cold | selfbias | extracted |
 | Self-biased loop phase margin (stages from the schematic) | at least 60 deg | 66.0 deg | ss_cold | selfbias | schematic |
-| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.323 mA | tt | current | extracted |
-| Pushing (stretch), band code 1 at vtune 0.6 V, vdd moved with vddd held | at most 60 MHz/V | 15.9 MHz/V | ff_hot_wcs | push | extracted |
-| Test-mode count against the transistor frequency | at most 1 count | 0.59 count | ff_hot_wcs | system | extracted |
-| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.228 % | ff_hot_wcs | model | model against extracted |
+| Supply current of core, bias and buffer, 8 mismatch samples | at most 6 mA | 5.329 mA | tt | current | extracted |
+| Pushing (stretch), band code 1 at vtune 0.6 V, vdd moved with vddd held | at most 60 MHz/V | 16.2 MHz/V | ff_hot_wcs | push | extracted |
+| Test-mode count against the transistor frequency | at most 1 count | 0.50 count | ss_cold | system | extracted |
+| Model frequency against extracted transistors, covering code held out | at most 1.5 % | 0.234 % | ff_hot_wcs | model | model against extracted |
 | Counter testbench around the model, failed checks | 0 | 0 | tt | logic_bench | RTL and model |
 | Unknown counter outputs after reset, Icarus | 0 | 0 | tt | logic_reset | RTL |
 | Routed counter, route and antenna violations | 0 | 0 | flow | flow | routed counter |
@@ -59,16 +59,16 @@ Every figure, unless its row names its run, is from the sign-off runs in `.ci/ru
 | Divide ratio at 3.3 GHz from 300 mV (project) | 7.99 to 8.01 | no division at ss_cold | ss_cold | divider_speed | extracted |
 | div8 edges with a dead tank, and over 8 samples at every corner (project) | 0 | 0 | every corner | deadtank | extracted |
 | clk_out rest distance from a rail, dead tank (project) | at most 100 mV | 0.005 mV | ff_hot_wcs | deadtank | extracted |
-| Frequency spread over the counting window (project) | at most 25 MHz | 0.33 MHz | ss_cold | system | extracted |
+| Frequency spread over the counting window (project) | at most 25 MHz | 0.40 MHz | ss_cold | system | extracted |
 | Varactor unit C-V falls nowhere (project) | 0 steps | 0 | every corner | cv | one kit device, as in the cell |
 | Varactor unit C ratio, 1.1 V over 0.1 V, RF mode (project) | at least 3 | 2.51 (missed) | ss_hot | cv | one kit device, as in the cell |
-| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.925 | ss_hot | vtune_ramp | extracted |
+| Swing through vtune ramps at 2 V/us, over settled (project) | at least 0.5 | 0.924 | ss_hot | vtune_ramp | extracted |
 | Recovery to 1 % after the ramps (project) | at most 100 ns | 0 ns | every corner | vtune_ramp | extracted |
-| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.975 | ss_cold | vtune_step | extracted |
+| Swing through 0.2 V vtune steps, over settled (project) | at least 0.5 | 0.974 | ss_cold | vtune_step | extracted |
 | Recovery to 1 % after the steps (project) | at most 100 ns | 8.0 ns | ss_cold | vtune_step | extracted |
 | Peak V_GS, V_GD or V_DS on the tank and buffer devices (project) | at most 1.65 V | 1.348 V | ff_hot_wcs | stress | extracted |
-| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.400 mA | tt | current | extracted |
-| Start-up, 3 mismatch samples (project) | at most 100 ns | 42.9 ns | ff_hot_wcs | tune | extracted |
+| Supply current, mean plus three sigma of 30 samples (project) | at most 6 mA | 5.401 mA | tt | current | extracted |
+| Start-up, 3 mismatch samples (project) | at most 100 ns | 41.8 ns | ff_hot_wcs | tune | extracted |
 | Divider input capacitance at buf_out, 8 mismatch samples (project) | at most 30 fF | 22.3 fF | tt | divider_load | extracted |
 
 Every phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the pnoise bench combines `.noise` densities at the DC operating point, the loaded Q of the AC loop and the tank power of a transient into a Leeson term, and adds the baseband FM from every noise source across the varactors through the large-signal Kvco (doc/notes/pnoise.md).
@@ -86,11 +86,11 @@ Each drawn block also has its own configuration of kind analog, which runs the k
 
 The drawn leaf blocks take 51215 um2. The top level is not drawn.
 
-The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit c1d6c81, is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
+The latest verdict of `signoff/dubhe_tank.toml`, in the CI run of commit 85dcedb, is SIGNOFF OPEN. Every failing item is in `signoff/pending`, which CI prints at its end. It holds the three rows that stay unmet after three recorded attempts (band_overlap, varactor_ratio, divider_speed at ss_cold), the missed stretch goal of phase noise, the planted fault c1_oversized (C1 one size too large), which negres no longer catches since M1's body sits on its source, the margins that no row holds (M31's headroom in the bias replica, the band bank's vss resistance), the divider's undetected high clock, the selfbias loop judged on the schematic stages, and the CI time against its 30-minute aim. Every row of the specification is built.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit c1d6c81 took 10039 s on the 8 cores of this session's machine (the run's last line, `ci: finished in 10039 s`): 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its five planted faults. This machine runs ngspice about 1.9 times slower than the one on which commit 3d3c859 took 6043 s, and the same benches took 7147 s on the machine that judges the project (commit abebf15), so the CI of commit c1d6c81 should take about 6300 s there, inside the 7200 s after which CI is refused. The planted faults left a third of the cores idle, so `.ci/run` now starts `signoff/cold_bcs.toml` (4049 CPU-s) with them rather than beside the spec check, which should save about 300 s more there; that order was not run as a whole CI. tune and the model bench now run ten transients a corner in place of twenty, and the spec check keeps the 8 cores 98 % busy, so its time is set by its 62,000 CPU-s (doc/notes/run_time.md has them bench by bench). That is more than three times the specification's 30-minute aim, so `ci_time` stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit 85dcedb took 5666 s on the 8 cores of this session's machine (the run's last line, `ci: finished in 5666 s`): 3990 s for the spec check of `signoff/dubhe_tank.toml` and 1594 s for its five planted faults, with the other configurations beside the faults. The judging machine ran the spec check of commit 34b2261 in 7089 s, about what it took here, so about 5400 to 5700 s are expected there, inside the 7200 s after which CI is refused. The benches that judge the tank run the macro with its divider cut after the front end, which halves each of their transients, and the whole run took 40,722 CPU-s of ngspice against 72,710 in the CI run of commit c1d6c81 (doc/notes/run_time.md has them bench by bench). That is still nearly three times the specification's 30-minute aim on 8 cores, so `ci_time` stays in `signoff/pending`.
 
 ## Ports
 

@@ -1,44 +1,44 @@
 # CI run time
 
-The specification aims CI at 30 minutes on 8 cores, and CI is refused after 7200 s. `.ci/run` on a clean clone of commit c1d6c81 with an empty HOME took 10039 s on the 8 cores of this session's machine (its last line, doc/ci_run.md): 63 s to build and test, 7948 s for the spec check of `signoff/dubhe_tank.toml` and 2026 s for its planted faults. This machine runs ngspice about 1.9 times slower than the machine of the CI run of commit 3d3c859 (a tune transient at tt takes 270 to 290 CPU-s here against 137 to 145 there). The CI of commit abebf15, with the benches of commit 3d3c859 (6043 s on that machine), took 7147 s on the machine that judges the project, which is therefore about 1.6 times faster than this one. At that ratio the run of commit c1d6c81 would take about 6300 s there, and about 6000 s with cold_bcs started beside the faults (below). The row `ci_time` in `signoff/pending` keeps the 30-minute aim open.
+The specification aims CI at 30 minutes on 8 cores, and CI is refused after 7200 s. `.ci/run` on a clean clone of commit 85dcedb with an empty HOME took 5666 s on the 8 cores of this session's machine (its last line, doc/ci_run.md): 80 s to build and test, 3990 s for the spec check of `signoff/dubhe_tank.toml` and 1594 s for its planted faults, while the other configurations ran beside the faults. The machine that judges the project ran the spec check of commit 34b2261 in 7089 s, against about 7450 s for the same check here (below), so it runs ngspice at about the speed of this machine, and the run of commit 85dcedb should take about 5400 to 5700 s there. The row `ci_time` in `signoff/pending` keeps the 30-minute aim open.
 
 ## Where the time goes
 
-The table gives the CPU seconds of every ngspice process of that CI run, summed by configuration and bench. They were recorded by running `.ci/run` with a wrapper in front of ngspice on PATH, outside the project, that logs each process's CPU time from its resource usage; the project itself records the CPU time of each run of its command benches (tune, model, pnoise) in the run's folder (`cpu_seconds`, written by `tools/spice_run.py`).
+The table gives the CPU seconds of every ngspice process of that CI run, summed by configuration and bench, beside those of the CI run of commit c1d6c81. They were recorded by running `.ci/run` with a wrapper in front of ngspice on PATH, outside the project, that logs each process's CPU time from its resource usage; the project itself records the CPU time of each run of its command benches (tune, model, pnoise) in the run's folder (`cpu_seconds`, written by `tools/spice_run.py`). The two ngspice runs of `make test` are left out. A bench that did not change between the two runs (zin, deadtank) moved by up to a fifth, because a run's CPU time depends on how busy the cores are.
 
-| Configuration, check | Bench | ngspice runs | CPU-s | Largest run |
-|---|---|---|---|---|
-| dubhe_tank, spec | tune (five corners, three mismatch samples at ff_hot_wcs; each an AC sweep and five transients) | 48 | 12172 | 543 |
-| dubhe_tank, spec | vtune_ramp (one 1350 ns transient a corner) | 5 | 11189 | 2435 |
-| dubhe_tank, spec | model (the transients of tune that it ran first, one other code, the vtune pole) | 30 | 7280 | 500 |
-| dubhe_tank, spec | system (450 ns, whole circuit with the counter) | 5 | 6517 | 1609 |
-| dubhe_tank, spec | vtune_step (two 352 ns transients a corner) | 5 | 5831 | 1218 |
-| dubhe_tank, spec | current (30 samples at tt, reltol 1e-3) | 30 | 3663 | 137 |
-| dubhe_tank, spec | deadtank (five corners and 8 samples at each) | 45 | 3078 | 79 |
-| dubhe_tank, spec | push | 5 | 2691 | 781 |
-| dubhe_tank, spec | pnoise | 47 | 2261 | 170 |
-| dubhe_tank, spec | stress | 5 | 2218 | 524 |
-| dubhe_tank, spec | zin (five corners, 8 samples at tt) | 13 | 926 | 79 |
-| dubhe_tank, spec | divider_speed, selfbias, vtune_bw, divider_load, cv | 28 | 249 | 42 |
-| dubhe_tank, faults | hold_to_vss (tune at five corners, dead oscillator) | 60 | 4698 | 657 |
-| dubhe_tank, faults | rt_oversized (pnoise at five corners) | 57 | 3332 | 216 |
-| dubhe_tank, faults | c1_oversized and tail_narrow (zin at five corners each) | 10 | 810 | 97 |
-| cold_bcs, spec | tune (two corners, trapezoidal rule at 3 ps, 1.5 ps at the binding end) | 14 | 4049 | 443 |
-| low_supply_hot, spec | zin (nine crossings) | 9 | 734 | 86 |
-| the six block configurations | their one-row benches (divider: deadtank) | 38 | 1011 | 78 |
-| all | | | 72726 | |
+| Configuration, check | Bench | ngspice runs | CPU-s | Largest run | CPU-s, CI run of commit c1d6c81 |
+|---|---|---|---|---|---|
+| dubhe_tank, spec | tune | 39 | 6788 | 333 | 12172 |
+| dubhe_tank, spec | vtune_ramp | 5 | 4893 | 1035 | 11189 |
+| dubhe_tank, spec | model | 30 | 4636 | 273 | 7280 |
+| dubhe_tank, spec | system | 5 | 3131 | 695 | 6517 |
+| dubhe_tank, spec | vtune_step | 5 | 2571 | 565 | 5831 |
+| dubhe_tank, spec | deadtank | 45 | 2500 | 73 | 3078 |
+| dubhe_tank, spec | current | 30 | 1723 | 75 | 3663 |
+| dubhe_tank, spec | push | 5 | 1309 | 394 | 2691 |
+| dubhe_tank, spec | pnoise | 47 | 1308 | 81 | 2261 |
+| dubhe_tank, spec | stress | 5 | 889 | 230 | 2218 |
+| dubhe_tank, spec | zin | 13 | 873 | 81 | 926 |
+| dubhe_tank, spec | divider_speed, selfbias, vtune_bw, divider_load, cv | 28 | 273 | 49 | 249 |
+| cold_bcs, spec | tune | 14 | 3261 | 438 | 4049 |
+| dubhe_tank, faults | hold_to_vss (tune at five corners, dead oscillator) | 48 | 2658 | 259 | 4698 |
+| dubhe_tank, faults | rt_oversized (pnoise at five corners) | 57 | 1717 | 93 | 3332 |
+| dubhe_tank, faults | c1_oversized and tail_narrow (zin at five corners each) | 10 | 688 | 76 | 810 |
+| low_supply_hot, spec | zin | 9 | 650 | 78 | 734 |
+| the six block configurations | their one-row benches | 38 | 853 | 69 | 1012 |
+| all | | 433 | 40722 | | 72710 |
 
-The spec check ran 7948 s, and with cold_bcs beside it used 62124 CPU-s of ngspice, so the 8 cores were busy 98 % of it. Its time is therefore set by the CPU time of its runs, not by their order. The planted faults ran 2026 s, with the cores busy 65 % of it, and hold_to_vss and rt_oversized ended last, within a minute of each other. signoff runs each fault's row at every corner, one corner after another: hold_to_vss runs tune five times with a dead oscillator (about 70 CPU-s a run, but 657 CPU-s for one run at tt), and rt_oversized runs pnoise five times.
+The spec check ran 3990 s on 30,894 CPU-s of ngspice, so the 8 cores were busy about 97 % of it, and its time is set by the CPU time of its runs. The planted faults ran 1594 s. signoff gives each fault one core and runs its row at every corner, one corner after another, so hold_to_vss (tune with a dead oscillator) and rt_oversized (pnoise) take five times the latency of one corner's bench, with cold_bcs, low_supply_hot and the six block configurations beside them.
 
-The largest items are the vtune ramp and step benches (every corner, as finding B of the design review requires; one transient of 1350 ns and two of 352 ns a corner), the tune and model transients, and the whole-circuit system bench (the specification's test-mode row at every corner). The 30-minute aim on 8 cores is 14,400 CPU-s, about a fifth of this run's 72,726 on this machine or a third of it on the judging machine, so no change of order reaches it.
+The largest items are the vtune ramp and step benches (every corner, as finding B of the design review requires; one transient of 1350 ns and two of 352 ns a corner), the tune and model transients, and the whole-circuit system bench (the specification's test-mode row at every corner). The 30-minute aim on 8 cores is 14,400 CPU-s, about a third of this run's 40,722, so no change of order reaches it.
 
 ## Failure: the CI of commit 34b2261 over 7200 s, and the divider cut from the tank benches
 
-The CI of commit 34b2261 did not finish inside 7200 s on the judging machine. Its spec check of `signoff/dubhe_tank.toml` alone took 7089 s, and the planted faults came after it. The same spec check took about 7450 s here (7948 s with cold_bcs beside it), so that machine runs ngspice at about the speed of this session's machine and not 1.6 times faster, as this note had estimated from the CI run of commit abebf15. At 72,726 CPU-s the whole run needed about 9,600 s there.
+The CI of commit 34b2261 did not finish inside 7200 s on the judging machine. Its spec check of `signoff/dubhe_tank.toml` alone took 7089 s, and the planted faults came after it. The same spec check took about 7450 s here (7948 s with cold_bcs beside it), so that machine runs ngspice at about the speed of this session's machine and not 1.6 times faster, as this note had estimated from the CI run of commit abebf15. At the 72,710 CPU-s of the CI run of commit c1d6c81 (the table above), the whole run needed about 9,600 s there.
 
-Cause, read from the CPU times of the CI run of commit c1d6c81 (the table above) and from single decks of it rerun alone:
+Cause, read from the CPU times of the CI run of commit c1d6c81 and from single decks of it rerun alone:
 
-- The drawn divider holds 82 of the 128 transistors of a macro transient. In the first 30 ns of the vtune_ramp deck at tt, ngspice took 18.6 s with it and 7.8 s with the divider removed, over the same 3800 time points, so the divider's devices took 58 % of the time. Every transient bench ran it, though only tune's divide ratio and buffer swing, the system bench and the divider's own benches judge it.
+- The drawn divider holds 82 of the 128 transistors of a macro transient. In the first 30 ns of the vtune_ramp deck at tt, ngspice took 18.6 s with it and 7.8 s with the divider replaced by 10 fF, over the same 3800 time points, so the divider's devices took 58 % of the time. Every transient bench ran it, though only tune's divide ratio and buffer swing, the system bench and the divider's own benches judge it.
 - The system deck holds XSPICE devices (the bridges and the counter in d_cosim), for which ngspice lowers trtol from 7 to 1 for the whole circuit. Its steps averaged 2.17 ps, against 4.8 ps in the ramp deck at the same tolerance.
 
 Fix, which changes no row and no limit:
@@ -65,6 +65,8 @@ Each bench at tt, with the whole divider (CI run of commit c1d6c81) and with the
 | system | count error, carrier | 0.4323, 2.8142 GHz (trtol 1) | 0.2960, 2.8074 GHz (trtol 7) | 1334 and 626 |
 
 The CPU times of the cut are the wall times of runs that shared the 8 cores with at most eight others, except tune's (its own record). The whole-divider current figure comes from the same deck run by hand with the macro netlist. The whole CI of commit a8fed26 cut the divider at every tuning step of tune and model, and ran the whole macro once more at the covering code's top end. Against the whole macro of the CI run of commit c1d6c81, the cut moved the covering code's frequency at vtune 0.1 V by +0.09 to +0.32 MHz and at 1.1 V by -0.08 to +0.90 MHz over the five corners. The tuning ends, where the cover margin is read, therefore run the whole macro, and the middle steps, which only show that the frequency falls at every step and feed the model, run the cut.
+
+The CI run of commit a8fed26 took 5596 s here (spec check 4126 s, faults 1404 s), and that of commit 85dcedb, with the whole macro at the tuning ends, 5666 s (spec check 3990 s, faults 1594 s).
 
 Tried and not kept: the model bench's other code at three tuning steps (0.1, 0.6 and 1.1 V) in place of five, with the shift taken as linear in vtune between them. Replayed on the model runs of the CI run of commit c1d6c81, freq_error_pct rose from 0.153 to 0.228 % to 0.217 to 0.648 %, because the large-signal shift of every code dips at 0.6 V and rises again at 0.85 V.
 
