@@ -171,8 +171,7 @@ def ranked(margins):
 
 def end_pair(results, code):
     """Top and bottom frequency of one code in Hz, or None where either end did not settle."""
-    values = [results.get((code, volts), {}).get("f_mhz")
-              for volts in (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])]
+    values = [results.get((code, volts), {}).get("f_mhz") for volts in ENDS]
     return None if None in values else (values[0] * 1e6, values[1] * 1e6)
 
 
@@ -213,8 +212,7 @@ def cover_runs(ac_ranges, run_points, halved_step_ps=None, steps=tank.VTUNE_STEP
                   if code != first and margins[code] >= margin - CLOSE_MHZ]
     if others:
         progress(f"codes {others} run at the ends beside code {first}")
-        ends_volts = (tank.VTUNE_STEPS[0], tank.VTUNE_STEPS[-1])
-        results.update(run_points([(code, volts) for code in others for volts in ends_volts]))
+        results.update(run_points([(code, volts) for code in others for volts in ENDS]))
         ends.update({code: end_pair(results, code) for code in others})
 
     # Fill in the middle steps where another code covers better
